@@ -1,0 +1,94 @@
+"""Placement records: the one source from which a cell's layout and schematic are both written."""
+
+import json
+import os
+
+from .errors import LacisError
+
+FORMAT = "lacis-placement-1"
+ROLES = ("active", "dummy")
+
+
+def write(record, path):
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1, sort_keys=True)
+        handle.write("\n")
+
+
+def locate(path):
+    """Accept a record file or the build folder that holds placement.json."""
+    if os.path.isdir(path):
+        path = os.path.join(path, "placement.json")
+    if not os.path.isfile(path):
+        raise LacisError(f"no placement record at {path}")
+    return path
+
+
+def _need(mapping, key, kind, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise LacisError(f"placement record {where}: missing '{key}'")
+    value = mapping[key]
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise LacisError(f"placement record {where}: '{key}' is not a number")
+        return float(value)
+    if not isinstance(value, kind) or isinstance(value, bool) and kind is int:
+        raise LacisError(f"placement record {where}: '{key}' is not {kind.__name__}")
+    return value
+
+
+def read(path):
+    """Read and check a placement record; any fault is one clear line."""
+    path = locate(path)
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
+        raise LacisError(f"placement record {path} is not readable JSON: {err}") from None
+    where = os.path.basename(os.path.dirname(os.path.abspath(path))) or path
+    if not isinstance(record, dict) or record.get("format") != FORMAT:
+        raise LacisError(f"placement record {path}: format is not {FORMAT}")
+    cell = _need(record, "cell", str, where)
+    _need(record, "kit", str, where)
+    unit = _need(record, "unit", dict, where)
+    for key in ("w", "l"):
+        if _need(unit, key, float, where) <= 0:
+            raise LacisError(f"placement record {where}: unit {key} must be positive")
+    pitch = _need(record, "pitch", dict, where)
+    for key in ("x", "y"):
+        if _need(pitch, key, float, where) <= 0:
+            raise LacisError(f"placement record {where}: pitch {key} must be positive")
+    rows = _need(record, "rows", int, where)
+    cols = _need(record, "cols", int, where)
+    if rows < 1 or cols < 1:
+        raise LacisError(f"placement record {where}: rows and cols must be at least 1")
+    ports = _need(record, "ports", list, where)
+    if not ports or not all(isinstance(p, str) and p for p in ports) or len(set(ports)) != len(ports):
+        raise LacisError(f"placement record {where}: ports must be distinct names")
+    units = _need(record, "units", list, where)
+    seen = set()
+    for index, entry in enumerate(units):
+        tag = f"{where} unit {index}"
+        row = _need(entry, "row", int, tag)
+        col = _need(entry, "col", int, tag)
+        if not (0 <= row < rows and 0 <= col < cols):
+            raise LacisError(f"placement record {tag}: position ({row}, {col}) is outside {rows} x {cols}")
+        if (row, col) in seen:
+            raise LacisError(f"placement record {tag}: position ({row}, {col}) is used twice")
+        seen.add((row, col))
+        role = _need(entry, "role", str, tag)
+        if role not in ROLES:
+            raise LacisError(f"placement record {tag}: unknown role '{role}'")
+        for plate in ("top", "bot"):
+            net = _need(entry, plate, str, tag)
+            if not net:
+                raise LacisError(f"placement record {tag}: empty {plate} net")
+    if not units:
+        raise LacisError(f"placement record {where}: no units")
+    record["cell"] = cell
+    return record
+
+
+def sites(record):
+    """Units sorted by row, then column."""
+    return sorted(record["units"], key=lambda u: (u["row"], u["col"]))
