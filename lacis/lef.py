@@ -17,7 +17,7 @@ def _um(value, dbu):
 
 def _rects(region):
     """A region as non-overlapping rectangles."""
-    return list(region.merged().decompose_trapezoids_to_region(db.TrapezoidDecompositionMode.TD_htrapezoids).each())
+    return list(region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each())
 
 
 def collect(layout, cell_name):

@@ -1,0 +1,74 @@
+"""The lacis command."""
+
+import argparse
+import os
+import shutil
+import sys
+import tempfile
+
+from . import kit, netlist
+from .errors import LacisError
+
+PRIMITIVES = ("unitcap",)
+
+
+def _stage(out_dir, write):
+    """Write into a temporary folder beside out_dir and move the files in only when all succeeded."""
+    parent = os.path.dirname(os.path.abspath(out_dir)) or "."
+    os.makedirs(parent, exist_ok=True)
+    staging = tempfile.mkdtemp(prefix=".lacis-", dir=parent)
+    try:
+        result = write(staging)
+        os.makedirs(out_dir, exist_ok=True)
+        for name in sorted(os.listdir(staging)):
+            os.replace(os.path.join(staging, name), os.path.join(out_dir, name))
+        return result
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+
+
+def _prim(args):
+    if args.cell not in PRIMITIVES:
+        raise LacisError(f"unknown cell '{args.cell}'; lacis draws {', '.join(PRIMITIVES)}")
+    from .cells import unitcap
+    from .mimgrid import check_side
+
+    kit.check_kit(args.kit)
+    check_side(args.side)
+    out = args.out or os.path.join("build", args.cell)
+    _stage(out, lambda folder: unitcap.generate(folder, args.side, args.kit))
+    print(f"{args.cell}: {os.path.join(out, args.cell)}.gds, .lef and placement.json written")
+    return 0
+
+
+def _net(args):
+    path = netlist.write(args.record, args.out)
+    print(f"netlist written to {path}")
+    return 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="lacis", description="layout primitives and array compiler for IHP SG13G2")
+    verbs = top.add_subparsers(dest="verb", required=True)
+
+    prim = verbs.add_parser("prim", help="draw a primitive cell")
+    prim.add_argument("cell", help="cell to draw: " + ", ".join(PRIMITIVES))
+    prim.add_argument("--side", type=float, default=2.6, help="unit capacitor side in um (default 2.6)")
+    prim.add_argument("--kit", default=kit.DEFAULT_KIT, help="process kit (default ihp-sg13g2)")
+    prim.add_argument("--out", help="output folder (default build/CELL)")
+    prim.set_defaults(run=_prim)
+
+    net = verbs.add_parser("net", help="write a schematic netlist from a placement record")
+    net.add_argument("record", help="placement.json, or the build folder that holds it")
+    net.add_argument("--out", help="netlist path (default CELL.spice beside the record)")
+    net.set_defaults(run=_net)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        return args.run(args)
+    except LacisError as err:
+        print(f"lacis: error: {err}", file=sys.stderr)
+        return 2

@@ -1,0 +1,41 @@
+"""Schematic netlists written from a placement record, apart from the layout."""
+
+import os
+
+from . import kit, record
+from .errors import LacisError
+
+DEVICE = "cap_cmim"
+
+
+def _um(value):
+    return f"{value:g}u"
+
+
+def subckt(rec):
+    """The cell as a SPICE subcircuit: one cap_cmim instance for each unit, top plate first."""
+    width, length = _um(rec["unit"]["w"]), _um(rec["unit"]["l"])
+    lines = [f".subckt {rec['cell']} {' '.join(rec['ports'])}"]
+    nets = set(rec["ports"])
+    for unit in record.sites(rec):
+        for plate in ("top", "bot"):
+            if unit[plate] not in nets:
+                raise LacisError(f"placement record {rec['cell']}: unit ({unit['row']}, {unit['col']}) "
+                                 f"uses net '{unit[plate]}', which is not a port")
+        name = f"XC{unit['row']}_{unit['col']}"
+        lines.append(f"{name} {unit['top']} {unit['bot']} {DEVICE} w={width} l={length}")
+    lines.append(f".ends {rec['cell']}")
+    return lines
+
+
+def write(path, out=None):
+    """Read the record at path and write CELL.spice beside it (or to out)."""
+    rec = record.read(path)
+    kit.check_kit(rec["kit"])
+    lines = subckt(rec)
+    folder = os.path.dirname(record.locate(path))
+    out = out or os.path.join(folder, f"{rec['cell']}.spice")
+    text = [f"* {rec['cell']}: schematic netlist written by 'lacis net' from its placement record", *lines, ""]
+    with open(out, "w") as handle:
+        handle.write("\n".join(text))
+    return out
