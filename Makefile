@@ -1,0 +1,34 @@
+# lacis: build the cells from source, check them, test the package
+
+PYTHON ?= python3
+LACIS = $(PYTHON) -m lacis
+PRIMS = unitcap
+
+.PHONY: all gds lvs pex test signoff clean
+
+all: gds
+
+gds: $(foreach cell,$(PRIMS),build/$(cell)/$(cell).gds build/$(cell)/$(cell).spice)
+
+build/unitcap/unitcap.gds: lacis/*.py lacis/cells/unitcap.py
+	$(LACIS) prim unitcap --out build/unitcap
+
+build/%.spice: build/%.gds
+	$(LACIS) net $(dir $@)
+
+lvs: gds
+	signoff run signoff/prims.toml --only lvs
+
+pex: gds
+	signoff run signoff/prims.toml --only pex
+	signoff extract signoff/prims.toml $(PRIMS)
+
+test: gds
+	$(PYTHON) -m pytest -q
+
+signoff: gds
+	signoff run signoff/prims.toml
+	signoff run signoff/sar8.toml
+
+clean:
+	rm -rf build
