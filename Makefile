@@ -1,6 +1,7 @@
 # lacis: build the cells from source, check them, test the package
 
 PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 LACIS = $(PYTHON) -m lacis
 PRIMS = unitcap
 

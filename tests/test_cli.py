@@ -1,0 +1,99 @@
+import json
+import os
+import shutil
+
+import pytest
+
+from conftest import CASES
+
+
+def one_line_error(result):
+    assert result.returncode != 0
+    lines = [line for line in result.stderr.splitlines() if line.strip()]
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("lacis: error: ")
+    assert "Traceback" not in result.stderr
+    return lines[0]
+
+
+def listing(folder):
+    return sorted(os.listdir(folder))
+
+
+def test_unitcap_writes_its_views(lacis):
+    result = lacis("prim", "unitcap", "--out", "cell")
+    assert result.returncode == 0, result.stderr
+    assert listing(lacis.folder / "cell") == ["placement.json", "unitcap.gds", "unitcap.lef"]
+    result = lacis("net", "cell")
+    assert result.returncode == 0, result.stderr
+    assert (lacis.folder / "cell" / "unitcap.spice").is_file()
+
+
+def test_unknown_cell(lacis):
+    line = one_line_error(lacis("prim", "bigcap", "--out", "cell"))
+    assert "unknown cell 'bigcap'" in line
+    assert listing(lacis.folder) == []
+
+
+@pytest.mark.parametrize("side, words", [
+    ("1.135", "below the kit's minimum cmim side of 1.14 um"),
+    ("1.5", "TM1.a"),
+    ("1.975", "use at least 1.98 um"),
+    ("30.005", "up to 30 um"),
+    ("2.6003", "off the 0.005 um grid"),
+])
+def test_bad_unit_side(lacis, side, words):
+    line = one_line_error(lacis("prim", "unitcap", "--side", side, "--out", "cell"))
+    assert words in line
+    assert listing(lacis.folder) == []
+
+
+@pytest.mark.parametrize("side", ["1.98", "3"])
+def test_unit_side_at_the_limits(lacis, side):
+    assert lacis("prim", "unitcap", "--side", side, "--out", "cell").returncode == 0
+
+
+def test_kit_not_on_this_machine(lacis):
+    line = one_line_error(lacis("prim", "unitcap", "--kit", "nokit", "--out", "cell"))
+    assert "kit 'nokit' is not installed on this machine" in line
+    assert listing(lacis.folder) == []
+
+
+def test_failed_build_keeps_an_earlier_one(lacis):
+    assert lacis("prim", "unitcap", "--out", "cell").returncode == 0
+    before = {name: (lacis.folder / "cell" / name).read_bytes() for name in listing(lacis.folder / "cell")}
+    one_line_error(lacis("prim", "unitcap", "--side", "1.0", "--out", "cell"))
+    after = {name: (lacis.folder / "cell" / name).read_bytes() for name in listing(lacis.folder / "cell")}
+    assert before == after
+    assert listing(lacis.folder) == ["cell"]
+
+
+def test_net_on_a_missing_record(lacis):
+    line = one_line_error(lacis("net", "build/nothing"))
+    assert "no placement record" in line
+    assert listing(lacis.folder) == []
+
+
+@pytest.mark.parametrize("case, words", [
+    ("garbled_record.json", "not readable JSON"),
+    ("record_wrong_format.json", "format is not lacis-placement-1"),
+    ("record_unit_twice.json", "used twice"),
+    ("record_outside.json", "outside 3 x 3"),
+    ("record_unknown_net.json", "not a port"),
+    ("record_nokit.json", "kit 'nokit' is not installed on this machine"),
+    ("record_rows_text.json", "'rows' is not int"),
+])
+def test_net_on_a_bad_record(lacis, case, words):
+    shutil.copy(os.path.join(CASES, case), lacis.folder / "placement.json")
+    line = one_line_error(lacis("net", "placement.json"))
+    assert words in line
+    assert listing(lacis.folder) == ["placement.json"]
+
+
+def test_bad_records_differ_from_a_good_one_in_one_place():
+    good = json.load(open(os.path.join(CASES, "record_good.json")))
+    for case in ("record_unit_twice.json", "record_outside.json", "record_unknown_net.json", "record_nokit.json",
+                 "record_rows_text.json", "record_wrong_format.json"):
+        bad = json.load(open(os.path.join(CASES, case)))
+        changed = [key for key in good if good[key] != bad.get(key)]
+        assert len(changed) == 1, (case, changed)
