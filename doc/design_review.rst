@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan of ``sar8`` was reviewed once before design work began, by readers who had only the requirements and the plan, and a second set of cases was raised later from the plan and the specification. This table keeps every finding with its failing case, how bad it was, what changed, and what covers it now. "Pending" means that the part which will cover the finding is not built yet and stands on ``signoff/pending`` under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - L1
+     - One unit missing from the P-side MSB array: switchback uses P weights after MSB = 1 and N weights after MSB = 0, so code 128 is missing, while equation (13) on averaged weights gives DNL = -0.498 and passes.
+     - misses dnl
+     - ``lacis lin`` also finds every transition level with each side's own weights in a switchback model, and the dnl row uses that result.
+     - Pending (``sar8:spec:dnl``): the engine's test of one missing unit, and the symmetric cases agreeing between both methods.
+   * - L2
+     - The MSB driver fault leaves no DNL record, so ``lacis diag`` has nothing to name.
+     - blocks sign-off
+     - The conversion bench writes per-bit settling offsets, ``lacis lin`` turns them into a DNL record, and diag exits 2 on a missing or garbled record.
+     - Pending (``sar8:spec:settling``, ``lacis:diag:score``).
+   * - L3
+     - A half-width input device moves the drift by only 0.08 to 0.10 LSB with a fixed-gate tail.
+     - fault may pass
+     - Clocked tail alone, a locked ``offset`` row beside ``offset_drift``, and the fault simulated on the schematic before layout.
+     - Pending (``sar8:spec:offset_drift``, ``sar8:spec:offset``).
+   * - L4
+     - Top-plate parasitics narrow the input LSB (0.909 of ideal at 10 %), so figures in the ideal LSB were optimistic.
+     - optimistic margins
+     - Figures are quoted in LSB_q = 0.85 x 2 x VREF / 256 and the locked ``attenuation`` row holds alpha >= 0.85. The unit size was chosen to leave 238 fF of top-plate load at alpha = 0.85 (see unitcap.rst).
+     - Pending (``sar8:spec:attenuation``): alpha against C_array/C_Total by hand at one corner.
+   * - L5
+     - A bisection always returns a number and a wrong bit pattern still settles, so a stuck comparator passes.
+     - binding rows pass falsely
+     - The offset bench checks that the comparator decides both ways before bisecting, and the conversion bench checks its codes against its inputs, else no figure.
+     - Pending (``sar8:spec:offset``, ``sar8:spec:settling``): a patched stuck comparator must fail both.
+   * - O1
+     - A primitives configuration with no spec row ends in an error, so ``prims:*`` could never close.
+     - blocks sign-off
+     - Locked rows unit_cap, switch_ron and mirror_ratio, each with a bench.
+     - ``unit_cap`` met at tt, ss_cold and ff_hot in ``signoff run signoff/prims.toml``, and compared with the hand calculation in ``tests/test_unit_cap_bench.py``. switch_ron and mirror_ratio pending (``prims:spec:switch_ron``, ``prims:spec:mirror_ratio``).
+   * - O2
+     - Same case as L2.
+     - blocks sign-off
+     - Same fix as L2.
+     - Pending, as L2.
+   * - O3
+     - A missing unit planted in the placement record reaches both layout and ``lacis net``, so LVS matches 63 against 63.
+     - blocks sign-off
+     - The fault is planted in the GDS writer after the record, with one entry for lvs and one for spec:dnl.
+     - Pending (``sar8:lvs:cdac8``, ``sar8:spec:dnl``). ``unitcap`` already writes both views from one record.
+   * - O4
+     - Carry compared absolute levels with weights measured with the top plates held, off by about 6.4 LSB at alpha = 0.90.
+     - carry row fails
+     - The carry bench measures C_Total in situ and predicts absolute levels with it.
+     - Pending (``sar8:spec:carry``, ``sar8:spec:attenuation``).
+   * - O5
+     - The sign-off run as first described needed about 49 minutes of one thread before DRC, LVS and faults.
+     - breaks the CI hour
+     - Each bench has a budget from a probe of the extracted sar8, and the FFT is a stretch row at tt.
+     - ``.ci/run`` prints its own wall time and each sign-off run's. The sar8 benches are pending.
+   * - B1
+     - One 1 us conversion took 38 s to 131 s on a sar8-like netlist, so carry by bisection and a long FFT pass the hour.
+     - blocks sign-off
+     - Budgets in simulated time for each bench, carry from the residue at the deciding strobe, a 16-point FFT at tt.
+     - As O5.
+   * - B2
+     - At a 40 ns settling window the MSB driver at one eighth of its width still settles, so the fault passes.
+     - faults check fails
+     - Self-timed bit cycles with a settling window of about 6 ns, drivers sized with twice the margin on the row.
+     - Pending (``sar8:lvs:driver``, ``sar8:spec:settling``).
+   * - B3
+     - With a fixed-gate tail the half-width input device moves the drift by 0.039 LSB.
+     - faults check fails
+     - Clocked tail alone; pair, unit size and attenuation chosen together.
+     - Pending (``sar8:lvs:comparator``, ``sar8:spec:offset_drift``).
+   * - B4
+     - Same physics as L4.
+     - optimistic margins
+     - Same fix as L4.
+     - As L4.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - The dnl and inl rows use cdac8's weights alone, so 8.3 fF of sar8 routing between one bit net and a top-plate lead (DNL -0.6 at code 128) passes every row.
+     - misses 0.5 LSB
+     - The carry bench runs ``lacis lin`` on all the weights it measures in sar8, with the dnl row's mismatch added, and prints no figure past 0.5 LSB of DNL or INL.
+     - Pending (``sar8:spec:carry``).
+   * - 2
+     - Carry reads the top-plate residue, so a comparator memory error of 0.37 LSB near the 63/64 level goes unseen.
+     - misses carry
+     - At each carry level the bench also converts 0.1 LSB below and above the predicted level and prints no figure unless the codes fall on the right sides.
+     - Pending (``sar8:spec:carry``).
+   * - 3
+     - A P-side bit also couples to the N top plate, so the differential step is own-side minus other-side capacitance. 0.58 unit of extra coupling on the 32-unit bit gives DNL +0.58 while the report says 32 units.
+     - misses dnl
+     - ``lacis weights`` measures the current into both top plates for each driven net and uses the difference as the weight, in weights and in carry.
+     - ``tests/test_review_cases.py`` shows the step on an ideal network (0.2455 V for 1 V, not 0.25). The bench is pending (``sar8:spec:dnl``).
+   * - 4
+     - The comparator has no valid output. Valid derived from the raw latch nodes rises before the SR latch flips, so a fast register can store the old bit.
+     - wrong codes
+     - ``comparator`` and ``sar8`` get a VALID pin that rises only after the SR outputs settle and falls at reset, and the SAR model uses sar8's pins only.
+     - Pending (``sar8:lvs:comparator``).
+   * - 5
+     - The input reaches the top plate unattenuated, so the level is input minus residue. Extrapolating with alpha turns a true 0.15 LSB error into 0.09 LSB.
+     - misses carry
+     - Each level is the differential input minus the differential residue, with a slope of 1. alpha enters only the predicted DAC steps.
+     - ``tests/test_review_cases.py`` shows slope 1.000 for the input and alpha = 0.870 for the DAC step on an ideal network. The bench is pending (``sar8:spec:carry``).

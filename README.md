@@ -1,0 +1,70 @@
+# lacis
+
+lacis draws layout primitives and compiles capacitor arrays for 3.3 V charge-redistribution converters on IHP SG13G2. Every layout comes from a generator in Python, every schematic netlist from the same placement record as its layout, and every cell is signed off by the machine's `signoff` command in CI.
+
+Its first block is `sar8`, the analog core of an 8-bit differential top-plate-sampled SAR ADC at 1 MS/s: a common-centroid cmim DAC, 3.3 V bottom-plate drivers, sampling switches and a StrongARM comparator, with a linearity engine built on "Analysis of Nonideal Behaviors Based on INL/DNL Plots for SAR ADCs" (Huang, Ting and Chang) and a diagnosis step that names the dominant error from a DNL record.
+
+## State
+
+| Cell | Status | Notes |
+|---|---|---|
+| `unitcap` | drawn, clean in DRC, LVS, PEX and LEF; `unit_cap` row met at tt, ss_cold and ff_hot | [doc/unitcap.rst](doc/unitcap.rst) |
+| `pair`, `mirror`, `switch`, `ring` | not drawn yet | on the pending list |
+| `cdac8`, `driver`, `comparator`, `sar8` | not drawn yet | on the pending list |
+
+Every open item is a row of `signoff/pending`, which CI prints. The design review of the plan and its follow-up cases are tabled in [doc/design_review.rst](doc/design_review.rst).
+
+## Set-up
+
+With the tools below on PATH and `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`:
+
+```sh
+python3 -m pip install -e ".[test]"   # once: the lacis command and pytest
+make gds                              # builds every cell and its schematic netlist into build/
+make test                             # runs the tests
+```
+
+`make lvs` and `make pex` run those checks of `signoff` alone, and `make signoff` runs both configurations whole. `.ci/run` does all of it from a clean clone, as CI does.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with `klayout` (klayout.db) and pytest | generators, the kit's SG13_dev PCells, tests |
+| IHP SG13G2 0.3.0 under `PDK_ROOT` | PCells, rule decks, the cornerMOShv and cornerCAP models |
+| ngspice 45 | benches |
+| Magic, Netgen, KLayout | extraction, LVS and DRC, run by `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, PEX, LEF, the specification rows over corners, planted faults and the lock |
+| make, patch | the build, and the planted faults that `signoff` applies to a copy |
+
+The stack also names gdstk, NumPy, SciPy and matplotlib. They are not dependencies yet, because no code of lacis imports them so far. The layouts are drawn with klayout.db, which is the only standalone library that runs the kit's PCells. The linearity engine and the datasheet plots will add NumPy, SciPy and matplotlib when they land. xschem and OpenVAF come with the driver, comparator and Verilog-A views.
+
+## Sign-off
+
+```sh
+signoff run signoff/prims.toml   # the primitives
+signoff run signoff/sar8.toml    # the converter core
+```
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the expected state while cells are missing. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The specification limits are locked files (`signoff/prims.limits.toml`, `signoff/sar8.limits.toml`), copied unchanged, and the run checks that they still equal the locked originals.
+
+## Command line
+
+| Command | Writes |
+|---|---|
+| `lacis prim unitcap [--side 2.6] [--kit ihp-sg13g2] [--out build/unitcap]` | `placement.json`, `unitcap.gds`, `unitcap.lef` |
+| `lacis net FOLDER_OR_RECORD [--out FILE]` | `CELL.spice`, the schematic netlist, written from the placement record |
+
+A bad input (an unknown cell, a unit side under the kit's minimum, a kit that is not installed, a missing or garbled placement record) ends with one line on stderr and exit status 2, and writes nothing. A build is written into a temporary folder first and moved into place only when every view was written, so a failed run leaves an earlier build as it was.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `lacis/` | the package and its command |
+| `lacis/cells/` | one generator a cell |
+| `benches/` | ngspice decks |
+| `signoff/` | `prims.toml`, `sar8.toml`, the locked limits, `pending` |
+| `views/` | committed LEF and schematic netlists, which `signoff` compares with the ones just built |
+| `tests/` | pytest; `tests/cases/` for inputs written here, `tests/faults/` for planted-fault patches |
+| `doc/` | cell notes and the design review |
