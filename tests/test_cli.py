@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 
 
 def one_line_error(result):
@@ -97,3 +97,15 @@ def test_bad_records_differ_from_a_good_one_in_one_place():
         bad = json.load(open(os.path.join(CASES, case)))
         changed = [key for key in good if good[key] != bad.get(key)]
         assert len(changed) == 1, (case, changed)
+
+
+def test_cases_are_what_their_generator_writes(tmp_path):
+    import subprocess
+    import sys
+    copy = tmp_path / "cases"
+    shutil.copytree(CASES, copy)
+    env = dict(os.environ, PYTHONPATH=ROOT)
+    subprocess.run([sys.executable, str(copy / "make_records.py")], check=True, timeout=120, env=env)
+    for name in sorted(os.listdir(CASES)):
+        if name.endswith(".json"):
+            assert (copy / name).read_text() == open(os.path.join(CASES, name)).read(), name

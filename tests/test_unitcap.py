@@ -84,3 +84,11 @@ def test_record_rejects_a_flag_for_a_count(tmp_path):
     record.write(rec, tmp_path / "placement.json")
     with pytest.raises(LacisError, match="'rows' is not int"):
         record.read(str(tmp_path))
+
+
+@pytest.mark.parametrize("tm1, via, expected", [(1.64, 0.9, 1.9 + 0.08), (2.2, 0.9, 2.2 + 0.08)])
+def test_minimum_side_takes_the_larger_need(monkeypatch, tm1, via, expected):
+    from lacis import mimgrid
+    monkeypatch.setitem(kit.RULES, "TM1.a", tm1)
+    monkeypatch.setitem(kit.RULES, "TV2.a", via)
+    assert mimgrid.min_side() == pytest.approx(expected)

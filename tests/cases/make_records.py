@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Writes the placement-record cases beside this script: one good record and one fault each."""
+
+import copy
+import json
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
+
+from lacis.cells import unitcap  # noqa: E402
+
+
+def dump(record, name):
+    with open(os.path.join(HERE, name), "w") as handle:
+        json.dump(record, handle, indent=1, sort_keys=True)
+
+
+def variant(good, name, change):
+    record = copy.deepcopy(good)
+    change(record)
+    dump(record, name)
+
+
+def main():
+    good = unitcap.build_record()
+    dump(good, "record_good.json")
+
+    # one fault each
+    variant(good, "record_unit_twice.json", lambda r: r["units"][1].update(col=0))
+    variant(good, "record_outside.json", lambda r: r["units"][8].update(row=3))
+    variant(good, "record_unknown_net.json", lambda r: r["units"][4].update(bot="BOTX"))
+    variant(good, "record_nokit.json", lambda r: r.update(kit="nokit"))
+    variant(good, "record_rows_text.json", lambda r: r.update(rows="3"))
+    variant(good, "record_wrong_format.json", lambda r: r.update(format="lacis-placement-0"))
+
+    # cut off half way
+    text = open(os.path.join(HERE, "record_good.json")).read()
+    with open(os.path.join(HERE, "garbled_record.json"), "w") as handle:
+        handle.write(text[: len(text) // 2])
+
+
+if __name__ == "__main__":
+    main()
