@@ -47,8 +47,14 @@ def _net(args):
     return 0
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"lacis: error: {message}", file=sys.stderr)
+        raise SystemExit(2)
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="lacis", description="layout primitives and array compiler for IHP SG13G2")
+    top = Parser(prog="lacis", description="layout primitives and array compiler for IHP SG13G2")
     verbs = top.add_subparsers(dest="verb", required=True)
 
     prim = verbs.add_parser("prim", help="draw a primitive cell")

@@ -53,6 +53,12 @@ def test_unit_side_at_the_limits(lacis, side):
     assert lacis("prim", "unitcap", "--side", side, "--out", "cell").returncode == 0
 
 
+def test_side_that_is_not_a_number(lacis):
+    line = one_line_error(lacis("prim", "unitcap", "--side", "2.6um", "--out", "cell"))
+    assert "invalid float value: '2.6um'" in line
+    assert listing(lacis.folder) == []
+
+
 def test_kit_not_on_this_machine(lacis):
     line = one_line_error(lacis("prim", "unitcap", "--kit", "nokit", "--out", "cell"))
     assert "kit 'nokit' is not installed on this machine" in line
