@@ -13,15 +13,13 @@ PRIMITIVES = ("unitcap",)
 
 
 def _stage(out_dir, write):
-    """Write into a temporary folder beside out_dir and move the files in only when all succeeded."""
-    parent = os.path.dirname(os.path.abspath(out_dir)) or "."
-    os.makedirs(parent, exist_ok=True)
-    staging = tempfile.mkdtemp(prefix=".lacis-", dir=parent)
+    """Write into a temporary folder and move the files into out_dir only when all succeeded."""
+    staging = tempfile.mkdtemp(prefix="lacis-")
     try:
         result = write(staging)
         os.makedirs(out_dir, exist_ok=True)
         for name in sorted(os.listdir(staging)):
-            os.replace(os.path.join(staging, name), os.path.join(out_dir, name))
+            shutil.move(os.path.join(staging, name), os.path.join(out_dir, name))
         return result
     finally:
         shutil.rmtree(staging, ignore_errors=True)
@@ -31,10 +29,7 @@ def _prim(args):
     if args.cell not in PRIMITIVES:
         raise LacisError(f"unknown cell '{args.cell}'; lacis draws {', '.join(PRIMITIVES)}")
     from .cells import unitcap
-    from .mimgrid import check_side
 
-    kit.check_kit(args.kit)
-    check_side(args.side)
     out = args.out or os.path.join("build", args.cell)
     _stage(out, lambda folder: unitcap.generate(folder, args.side, args.kit))
     print(f"{args.cell}: {os.path.join(out, args.cell)}.gds, .lef and placement.json written")

@@ -10,6 +10,9 @@ DEFAULT_KIT = "ihp-sg13g2"
 
 # GDS layer, datatype
 LAYERS = {
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),

@@ -7,8 +7,6 @@ from .errors import LacisError
 
 # routing layers that a LEF abstract describes
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-GDS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0)}
-GDS.update({name: value for name, value in kit.LAYERS.items() if name in METALS})
 
 
 def _um(value, dbu):
@@ -28,9 +26,9 @@ def collect(layout, cell_name):
     pins = []
     obstruction = {}
     for name in METALS:
-        number, datatype = GDS[name]
+        number, datatype = kit.LAYERS[name]
         drawn = layout.find_layer(number, datatype)
-        pinned = layout.find_layer(number, 2)
+        pinned = layout.find_layer(number, kit.PIN_DATATYPE)
         metal = db.Region(cell.begin_shapes_rec(drawn)) if drawn is not None else db.Region()
         pin_region = db.Region()
         if pinned is not None:

@@ -30,10 +30,11 @@ def subckt(rec):
 
 def write(path, out=None):
     """Read the record at path and write CELL.spice beside it (or to out)."""
+    path = record.locate(path)
     rec = record.read(path)
     kit.check_kit(rec["kit"])
     lines = subckt(rec)
-    folder = os.path.dirname(record.locate(path))
+    folder = os.path.dirname(path)
     out = out or os.path.join(folder, f"{rec['cell']}.spice")
     text = [f"* {rec['cell']}: schematic netlist written by 'lacis net' from its placement record", *lines, ""]
     with open(out, "w") as handle:

@@ -80,15 +80,17 @@ def test_net_on_a_missing_record(lacis):
     assert listing(lacis.folder) == []
 
 
-@pytest.mark.parametrize("case, words", [
-    ("garbled_record.json", "not readable JSON"),
+BAD_RECORDS = [
     ("record_wrong_format.json", "format is not lacis-placement-1"),
     ("record_unit_twice.json", "used twice"),
     ("record_outside.json", "outside 3 x 3"),
     ("record_unknown_net.json", "not a port"),
     ("record_nokit.json", "kit 'nokit' is not installed on this machine"),
     ("record_rows_text.json", "'rows' is not int"),
-])
+]
+
+
+@pytest.mark.parametrize("case, words", [("garbled_record.json", "not readable JSON"), *BAD_RECORDS])
 def test_net_on_a_bad_record(lacis, case, words):
     shutil.copy(os.path.join(CASES, case), lacis.folder / "placement.json")
     line = one_line_error(lacis("net", "placement.json"))
@@ -98,8 +100,7 @@ def test_net_on_a_bad_record(lacis, case, words):
 
 def test_bad_records_differ_from_a_good_one_in_one_place():
     good = json.load(open(os.path.join(CASES, "record_good.json")))
-    for case in ("record_unit_twice.json", "record_outside.json", "record_unknown_net.json", "record_nokit.json",
-                 "record_rows_text.json", "record_wrong_format.json"):
+    for case, _ in BAD_RECORDS:
         bad = json.load(open(os.path.join(CASES, case)))
         changed = [key for key in good if good[key] != bad.get(key)]
         assert len(changed) == 1, (case, changed)

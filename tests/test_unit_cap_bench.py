@@ -32,8 +32,12 @@ def hand_ff(corner, side=2.6):
     return (area[CORNER_CAP[corner]] * side * side + sidewall * 4 * side) * 1e15
 
 
-def simulate(corner, *extra):
+@pytest.fixture(scope="module", autouse=True)
+def built():
     subprocess.run(["make", "-s", "gds"], cwd=ROOT, check=True, capture_output=True, timeout=300)
+
+
+def simulate(corner, *extra):
     result = subprocess.run(["signoff", "sim", "signoff/prims.toml", "unit_cap", "--corner", corner, *extra],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     found = re.findall(rf"^unit_cap {corner}: c_ff=(\S+)$", result.stdout, re.M)
