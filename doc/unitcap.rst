@@ -21,7 +21,7 @@ The cell is 18.0 x 14.4 um. The unit pitch is 6.0 um in x (a 2.2 um Metal4 chann
 Unit size
 ---------
 
-The plan allows a unit between 2 x 2 um and 3 x 3 um. We chose 2.6 x 2.6 um. The figures below come from the kit's cmim model (1.5 fF/um2 of area and 0.04 fF/um of perimeter at cap_typ, area term scaled by 1.1 at cap_wcs and 0.9 at cap_bcs, mismatch sigma 1 %/sqrt(area in um2)).
+The plan allows a unit between 2 x 2 um and 3 x 3 um. We chose 2.6 x 2.6 um. The figures below are calculated from the kit's cmim model, not simulated (1.5 fF/um2 of area and 0.04 fF/um of perimeter at cap_typ, area term scaled by 1.1 at cap_wcs and 0.9 at cap_bcs, mismatch sigma 1 %/sqrt(area in um2)).
 
 =========  ===========  ========  =======  ==================  ============================
 Side (um)  C typ (fF)   wcs (fF)  sigma    array, 128 units    top-plate load at alpha 0.85
