@@ -4,15 +4,19 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 LACIS = $(PYTHON) -m lacis
 PRIMS = unitcap
+ARRAYS = cdac8
 
 .PHONY: all gds lvs pex test signoff clean
 
 all: gds
 
-gds: $(foreach cell,$(PRIMS),build/$(cell)/$(cell).gds build/$(cell)/$(cell).spice)
+gds: $(foreach cell,$(PRIMS) $(ARRAYS),build/$(cell)/$(cell).gds build/$(cell)/$(cell).spice)
 
 build/unitcap/unitcap.gds: lacis/*.py lacis/cells/unitcap.py
 	$(LACIS) prim unitcap --out build/unitcap
+
+build/cdac8/cdac8.gds: lacis/*.py lacis/cells/cdac.py
+	$(LACIS) tile cdac --bits 8 --diff --placement cc --dummies 1 --out build/cdac8
 
 build/%.spice: build/%.gds
 	$(LACIS) net $(dir $@)

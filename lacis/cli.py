@@ -36,6 +36,17 @@ def _prim(args):
     return 0
 
 
+def _tile(args):
+    from .cells import cdac
+
+    cdac.check_options(args.bits, args.diff, args.placement, args.dummies)
+    out = args.out or os.path.join("build", f"cdac{args.bits}")
+    rec = _stage(out, lambda folder: cdac.generate(folder, args.bits, args.diff, args.placement,
+                                                   args.dummies, args.side, args.kit))
+    print(f"{rec['cell']}: placement.json, {rec['cell']}.gds, {rec['cell']}.lef and weightmap.json written to {out}")
+    return 0
+
+
 def _net(args):
     path = netlist.write(args.record, args.out)
     print(f"netlist written to {path}")
@@ -58,6 +69,17 @@ def parser():
     prim.add_argument("--kit", default=kit.DEFAULT_KIT, help="process kit (default ihp-sg13g2)")
     prim.add_argument("--out", help="output folder (default build/CELL)")
     prim.set_defaults(run=_prim)
+
+    tile = verbs.add_parser("tile", help="compile a capacitor array")
+    tile.add_argument("array", choices=["cdac"], help="array to compile: cdac")
+    tile.add_argument("--bits", type=int, default=8, help="resolution, 2 to 12 (default 8)")
+    tile.add_argument("--diff", action="store_true", help="both sides of a differential DAC in one matrix")
+    tile.add_argument("--placement", default="cc", help="unit placement: cc, common centroid (default)")
+    tile.add_argument("--dummies", type=int, default=1, help="rings of dummy units (default 1)")
+    tile.add_argument("--side", type=float, default=2.6, help="unit capacitor side in um (default 2.6)")
+    tile.add_argument("--kit", default=kit.DEFAULT_KIT, help="process kit (default ihp-sg13g2)")
+    tile.add_argument("--out", help="output folder (default build/cdacBITS)")
+    tile.set_defaults(run=_tile)
 
     net = verbs.add_parser("net", help="write a schematic netlist from a placement record")
     net.add_argument("record", help="placement.json, or the build folder that holds it")

@@ -105,6 +105,10 @@ class Drawing:
         self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(round(x1 / DBU), round(y1 / DBU))))
         self.rect("TopMetal1", *site.pad_box(row, col))
 
+    def shift(self, dx, dy):
+        """Move every shape and instance of the top cell."""
+        self.top.transform(db.Trans(round(dx / DBU), round(dy / DBU)))
+
     def write(self, path):
         self.layout.write(path)
 
@@ -129,3 +133,11 @@ def bridge(drawing, site, first, second):
     via = 0.42 / 2
     for dy in (-0.5, 0.5):
         drawing.rect("TopVia1", x - via, y + dy - via, x + via, y + dy + via)
+
+
+def ring_pairs(rows, cols, offset=0):
+    """Neighbouring pairs around a ring of rows x cols sites whose lower-left site is (offset, offset)."""
+    ring = [(0, c) for c in range(cols)] + [(r, cols - 1) for r in range(1, rows)]
+    ring += [(rows - 1, c) for c in range(cols - 2, -1, -1)] + [(r, 0) for r in range(rows - 2, 0, -1)]
+    ring = [(r + offset, c + offset) for r, c in ring]
+    return [(ring[i], ring[(i + 1) % len(ring)]) for i in range(len(ring))]

@@ -33,6 +33,10 @@ def write(path, out=None):
     path = record.locate(path)
     rec = record.read(path)
     kit.check_kit(rec["kit"])
+    if rec["cell"].startswith("cdac"):
+        from .cells import cdac
+
+        cdac.check_record(rec)
     lines = subckt(rec)
     folder = os.path.dirname(path)
     out = out or os.path.join(folder, f"{rec['cell']}.spice")

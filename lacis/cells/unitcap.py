@@ -4,7 +4,7 @@ import os
 
 from .. import kit, lef, record
 from ..errors import LacisError
-from ..mimgrid import TM2_STUB_W, TRACK_W, Drawing, Site, bridge
+from ..mimgrid import TM2_STUB_W, TRACK_W, Drawing, Site, bridge, ring_pairs
 
 NAME = "unitcap"
 DEFAULT_SIDE = 2.6
@@ -32,13 +32,6 @@ def build_record(side=DEFAULT_SIDE, kit_name=kit.DEFAULT_KIT):
         "ports": list(PORTS),
         "units": units,
     }
-
-
-def ring_pairs(rows, cols):
-    """Neighbouring pairs around the outer ring of a rows x cols matrix."""
-    ring = [(0, c) for c in range(cols)] + [(r, cols - 1) for r in range(1, rows)]
-    ring += [(rows - 1, c) for c in range(cols - 2, -1, -1)] + [(r, 0) for r in range(rows - 2, 0, -1)]
-    return [(ring[i], ring[(i + 1) % len(ring)]) for i in range(len(ring))]
 
 
 def draw(rec, gds_path):

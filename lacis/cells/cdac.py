@@ -1,0 +1,444 @@
+"""cdac: both arrays of a differential binary DAC in one common-centroid matrix of cmim units."""
+
+import json
+import os
+
+from .. import kit, lef, record
+from ..errors import LacisError
+from ..mimgrid import Drawing, Site, bridge, ring_pairs
+
+PLACEMENTS = ("cc",)
+MIN_BITS, MAX_BITS = 2, 12
+MAX_DUMMIES = 4
+DEFAULT_SIDE = 2.6
+SIDES = ("P", "N")
+TOP = {"P": "TOPP", "N": "TOPN"}
+MAP_FORMAT = "lacis-weightmap-1"
+
+# Metal4 bottom-plate tracks, one slot every 0.41 um about each column centre
+TRACK_PITCH = 0.41
+TRACK_W = 0.2
+VIA = 0.19
+ENDCAP = 0.05
+# Via4 sits in the plate's lower margin, clear of the MIM
+VIA_DROP = 1.6
+# Metal3 collectors below the matrix
+BUS_W = 0.5
+BUS_PITCH = 0.8
+BUS_FIRST = 1.2
+BUS_MARGIN = 0.6
+# top-plate wiring
+BRIDGE_W = kit.RULES["TM1.a"]
+LINE_W = kit.RULES["TM2.a"]
+TV2 = kit.RULES["TV2.a"]
+STUB = 0.7
+# collectors above the matrix, from its top edge: TOPP on TopMetal1, TOPN on TopMetal2 above it
+BUS_P = (3.0, 5.5)
+BUS_N = (7.5, 10.0)
+
+
+def bottom_net(side, bit):
+    return f"B{side}{bit}"
+
+
+def ports(bits, dummies):
+    names = [TOP["P"], TOP["N"]]
+    for side in SIDES:
+        names += [bottom_net(side, bit) for bit in range(bits - 1, -1, -1)]
+    return names + (["VSS"] if dummies else [])
+
+
+def matrix_shape(bits):
+    """Active rows and columns: 2^bits units, as square as powers of two allow."""
+    rows = 2 ** (bits // 2)
+    return rows, 2 ** bits // rows
+
+
+def _twos(n):
+    count = 0
+    while n % 2 == 0:
+        n //= 2
+        count += 1
+    return count
+
+
+def quad_plan(bits):
+    """Bit of each quad (qr, qc) of the lower-left quarter; None marks the centre quad.
+
+    Down each quad column the bits follow a ruler sequence (MSB every other quad, the
+    next bit every fourth, ...). The last quad of each column takes the next bit of a
+    ruler across the columns, and the last of those is the centre quad.
+    """
+    rows, cols = matrix_shape(bits)
+    qrows, qcols = rows // 2, cols // 2
+    levels = qrows.bit_length() - 1
+    plan = {}
+    for qc in range(qcols):
+        for qr in range(qrows):
+            if qr + 1 < qrows:
+                plan[(qr, qc)] = bits - 1 - _twos(qr + 1)
+            elif qc + 1 < qcols:
+                plan[(qr, qc)] = bits - 1 - levels - _twos(qc + 1)
+            else:
+                plan[(qr, qc)] = None
+    return plan
+
+
+def active_sites(bits):
+    """(row, col) -> (side, bit) over the active matrix, without dummies."""
+    rows, cols = matrix_shape(bits)
+    sites = {}
+    for (qr, qc), bit in quad_plan(bits).items():
+        if bit is None:
+            # the four single units: each bit's P and N units sit point-symmetric about the centre
+            sites[(qr + 1, qc + 1)] = ("P", 1)
+            sites[(qr, qc)] = ("N", 1)
+            sites[(qr, qc + 1)] = ("P", 0)
+            sites[(qr + 1, qc)] = ("N", 0)
+            continue
+        sites[(qr, qc)] = ("P", bit)
+        sites[(rows - 1 - qr, cols - 1 - qc)] = ("P", bit)
+        sites[(qr, cols - 1 - qc)] = ("N", bit)
+        sites[(rows - 1 - qr, qc)] = ("N", bit)
+    return sites
+
+
+def check_options(bits, diff, placement, dummies):
+    if not diff:
+        raise LacisError("lacis tile cdac builds differential arrays only; pass --diff")
+    if not MIN_BITS <= bits <= MAX_BITS:
+        raise LacisError(f"--bits {bits} is outside {MIN_BITS} to {MAX_BITS}")
+    if placement not in PLACEMENTS:
+        raise LacisError(f"unknown placement '{placement}'; lacis places {', '.join(PLACEMENTS)} (common centroid)")
+    if dummies < 0:
+        raise LacisError(f"--dummies {dummies} is negative; give the number of dummy rings, 0 or more")
+    if dummies > MAX_DUMMIES:
+        raise LacisError(f"--dummies {dummies} is more than the {MAX_DUMMIES} rings that lacis draws")
+
+
+def build_record(bits=8, diff=True, placement="cc", dummies=1, side=DEFAULT_SIDE, kit_name=kit.DEFAULT_KIT):
+    check_options(bits, diff, placement, dummies)
+    site = Site(side)
+    rows, cols = matrix_shape(bits)
+    active = active_sites(bits)
+    units = []
+    for row in range(rows + 2 * dummies):
+        for col in range(cols + 2 * dummies):
+            key = (row - dummies, col - dummies)
+            if key in active:
+                part, bit = active[key]
+                units.append({"row": row, "col": col, "role": "active", "side": part, "bit": bit,
+                              "top": TOP[part], "bot": bottom_net(part, bit)})
+            else:
+                units.append({"row": row, "col": col, "role": "dummy", "top": "VSS", "bot": "VSS"})
+    return {
+        "format": record.FORMAT,
+        "cell": f"cdac{bits}",
+        "kit": kit_name,
+        "bits": bits,
+        "placement": placement,
+        "dummies": dummies,
+        "unit": {"w": side, "l": side},
+        "pitch": {"x": site.pitch_x, "y": site.pitch_y},
+        "rows": rows + 2 * dummies,
+        "cols": cols + 2 * dummies,
+        "ports": ports(bits, dummies),
+        "units": units,
+    }
+
+
+def check_record(rec):
+    """The fields that a cdac record has beyond the common ones."""
+    for key in ("bits", "dummies"):
+        if not isinstance(rec.get(key), int) or isinstance(rec.get(key), bool):
+            raise LacisError(f"placement record {rec['cell']}: '{key}' is missing or not an integer")
+    bits, dummies = rec["bits"], rec["dummies"]
+    check_options(bits, True, rec.get("placement"), dummies)
+    for unit in rec["units"]:
+        if unit["role"] != "active":
+            continue
+        part, bit = unit.get("side"), unit.get("bit")
+        if part not in SIDES or not isinstance(bit, int) or isinstance(bit, bool) or not 0 <= bit < bits:
+            raise LacisError(f"placement record {rec['cell']}: unit ({unit['row']}, {unit['col']}) "
+                             f"has no valid side and bit")
+        if unit["top"] != TOP[part] or unit["bot"] != bottom_net(part, bit):
+            raise LacisError(f"placement record {rec['cell']}: unit ({unit['row']}, {unit['col']}) "
+                             f"is wired to {unit['top']}/{unit['bot']}, not to side {part} bit {bit}")
+
+
+def weight_map(rec):
+    """For each bit and side: unit positions, count and centroid, in um from the matrix centre."""
+    check_record(rec)
+    pitch_x, pitch_y = rec["pitch"]["x"], rec["pitch"]["y"]
+    centre = (rec["cols"] * pitch_x / 2, rec["rows"] * pitch_y / 2)
+    groups = {}
+    for unit in record.sites(rec):
+        if unit["role"] == "active":
+            groups.setdefault((unit["bit"], unit["side"]), []).append((unit["row"], unit["col"]))
+
+    def centroid(places):
+        x = sum((col + 0.5) * pitch_x for _, col in places) / len(places)
+        y = sum((row + 0.5) * pitch_y for row, _ in places) / len(places)
+        return [round(x - centre[0], 6), round(y - centre[1], 6)]
+
+    entries = []
+    for bit in range(rec["bits"] - 1, -1, -1):
+        both = []
+        for part in SIDES:
+            places = groups.get((bit, part), [])
+            if not places:
+                raise LacisError(f"placement record {rec['cell']}: bit {bit} has no units on side {part}")
+            both += places
+            entries.append({"bit": bit, "side": part, "net": bottom_net(part, bit), "count": len(places),
+                            "centroid_um": centroid(places), "positions": [list(p) for p in places]})
+        entries.append({"bit": bit, "side": "both", "count": len(both), "centroid_um": centroid(both)})
+    return {"format": MAP_FORMAT, "cell": rec["cell"], "pitch_um": [pitch_x, pitch_y],
+            "centre_um": [round(centre[0], 6), round(centre[1], 6)],
+            "note": "centroids are measured from the matrix centre; positions are (row, col) of the placement record",
+            "bits": entries}
+
+
+def slot_order(site):
+    """Track slots (multiples of the track pitch from the column centre), under the plate first."""
+    under = int((site.plate / 2 - VIA / 2 - 0.005) / TRACK_PITCH + 1e-9)
+    # a tab reaching a channel slot stays 0.105 um inside the column, so that tabs of neighbours keep 0.21 um
+    reach = int((site.pitch_x / 2 - 0.105 - VIA / 2 - ENDCAP) / TRACK_PITCH + 1e-9)
+    order = list(range(-under, under + 1))
+    for k in range(under + 1, reach + 1):
+        order += [-k, k]
+    return order, under
+
+
+def _net_key(net, mirrored):
+    part, bit = net[1], int(net[2:])
+    if mirrored:
+        part = "N" if part == "P" else "P"
+    return (-bit, SIDES.index(part))
+
+
+def assign_tracks(rec, site):
+    """(col, net) -> slot: nets ordered by bit and side, right half mirrored onto the left."""
+    order, under = slot_order(site)
+    columns = {}
+    for unit in rec["units"]:
+        if unit["role"] == "active":
+            columns.setdefault(unit["col"], set()).add(unit["bot"])
+    slots = {}
+    for col, nets in sorted(columns.items()):
+        if len(nets) > len(order):
+            raise LacisError(f"column {col} needs {len(nets)} bottom-plate tracks and a {site.side:g} um unit "
+                             f"holds {len(order)}; use a larger --side")
+        mirrored = col >= rec["cols"] / 2
+        for index, net in enumerate(sorted(nets, key=lambda n: _net_key(n, mirrored))):
+            slots[(col, net)] = -order[index] if mirrored else order[index]
+    return slots, under
+
+
+def pin_tracks(tracks, order, rec, site):
+    """For each net, the track that goes on to the bottom edge as its pin.
+
+    P nets spread over the left half in bit order (MSB outermost) and N nets mirror
+    them on the right, so that each net's driver can sit under its own pin.
+    """
+    dummies = rec["dummies"]
+    left = dummies * site.pitch_x
+    half = (rec["cols"] - 2 * dummies) * site.pitch_x / 2
+    per_side = len(order) // 2 or 1
+    chosen = {}
+    for net in order:
+        part, bit = net[1], int(net[2:])
+        place = (rec["bits"] - 1 - bit + 0.5) * half / per_side
+        target = left + place if part == "P" else left + 2 * half - place
+        xs = sorted(x for (_, n), (x, _) in tracks.items() if n == net)
+        chosen[net] = min(xs, key=lambda x: (abs(x - target), x))
+    return chosen
+
+
+def spines(rec):
+    """Active column -> top net of its TopMetal2 spine: the outer columns serve the lower
+    quadrants and the two middle columns the upper ones."""
+    dummies = rec["dummies"]
+    cols = rec["cols"] - 2 * dummies
+    chosen = {0: TOP["P"], cols - 1: TOP["N"]}
+    chosen[cols // 2 - 1] = TOP["N"]
+    chosen[cols // 2] = TOP["P"]
+    return {col + dummies: net for col, net in chosen.items()}
+
+
+def _connected(links, nets):
+    """Union-find over drawn joins; every top net must be one piece."""
+    parent = {}
+
+    def find(item):
+        parent.setdefault(item, item)
+        while parent[item] != item:
+            parent[item] = parent[parent[item]]
+            item = parent[item]
+        return item
+
+    for first, second in links:
+        parent[find(first)] = find(second)
+    for net, members in nets.items():
+        roots = {find(member) for member in members}
+        if len(roots) != 1:
+            raise LacisError(f"the {net} top plates fall into {len(roots)} unconnected groups")
+
+
+def top_plates(drawing, rec, site, active):
+    """TopMetal1 along each row of one side, TopMetal2 spines up to the collectors; returns the top edge."""
+    half = BRIDGE_W / 2
+    pad = site.pad / 2
+    links = []
+    # rows: a bridge to a neighbour of the same side, and a stub of the same reach over the
+    # plate margin on every other side, so that each unit sees the same TopMetal1 around it
+    for (row, col), unit in active.items():
+        x, y = site.centre(row, col)
+        for step in (-1, 1):
+            other = active.get((row, col + step))
+            if other and other["top"] == unit["top"]:
+                if step == 1:
+                    drawing.rect("TopMetal1", x + pad, y - half, x + site.pitch_x - pad, y + half)
+                    links.append(((row, col), (row, col + 1)))
+            else:
+                edge = x + step * pad
+                drawing.rect("TopMetal1", edge, y - half, edge + step * STUB, y + half)
+        # the single units at the centre join their partner above on their own side
+        above = active.get((row + 1, col))
+        if above and above["top"] == unit["top"] and unit["bit"] < 2 and above["bit"] < 2:
+            drawing.rect("TopMetal1", x - half, y + pad, x + half, y + site.pitch_y - pad)
+            links.append(((row, col), (row + 1, col)))
+
+    # spines with TopVia2 onto their own side's units
+    height = rec["rows"] * site.pitch_y
+    start = site.centre(min(row for row, _ in active), 0)[1] - pad
+    lines = {}
+    for col, net in sorted(spines(rec).items()):
+        x = site.centre(0, col)[0]
+        hits = [row for (row, c), unit in active.items() if c == col and unit["top"] == net]
+        if not hits:
+            continue
+        for row in hits:
+            y = site.centre(row, col)[1]
+            drawing.rect("TopVia2", x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2)
+            links.append(((row, col), net))
+        low = site.centre(min(hits), col)[1] - pad
+        end = BUS_P[1] if net == TOP["P"] else BUS_N[1]
+        drawing.rect("TopMetal2", x - LINE_W / 2, low, x + LINE_W / 2, height + end)
+        lines[col] = (net, x)
+
+    # collectors
+    p_x = sorted(x for net, x in lines.values() if net == TOP["P"])
+    n_x = sorted(x for net, x in lines.values() if net == TOP["N"])
+    if not p_x or not n_x:
+        raise LacisError("a side of the array has no TopMetal2 spine")
+    drawing.rect("TopMetal1", p_x[0] - LINE_W / 2, height + BUS_P[0], p_x[-1] + LINE_W / 2, height + BUS_P[1])
+    for x in p_x:
+        y = height + sum(BUS_P) / 2
+        drawing.rect("TopVia2", x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2)
+    drawing.rect("TopMetal2", n_x[0] - LINE_W / 2, height + BUS_N[0], n_x[-1] + LINE_W / 2, height + BUS_N[1])
+    _connected(links, {net: [net] + [key for key, unit in active.items() if unit["top"] == net]
+                       for net in TOP.values()})
+
+    # pins on TopMetal1 at the top edge, three columns either side of the middle where the collectors allow
+    top_edge = height + BUS_N[1]
+    middle = rec["cols"] * site.pitch_x / 2
+    p_stub = _nearest(p_x[0], p_x[-1], middle - 2.5 * site.pitch_x, site.pitch_x, avoid=None)
+    n_stub = _nearest(n_x[0], n_x[-1], middle + 2.5 * site.pitch_x, site.pitch_x, avoid=p_stub)
+    drawing.rect("TopMetal1", p_stub - LINE_W / 2, height + BUS_P[0], p_stub + LINE_W / 2, top_edge)
+    drawing.rect("TopMetal1", n_stub - LINE_W / 2, height + BUS_N[0], n_stub + LINE_W / 2, top_edge)
+    y = height + sum(BUS_N) / 2
+    drawing.rect("TopVia2", n_stub - TV2 / 2, y - TV2 / 2, n_stub + TV2 / 2, y + TV2 / 2)
+    drawing.pin("TopMetal1", TOP["P"], p_stub - LINE_W / 2, top_edge - 1.0, p_stub + LINE_W / 2, top_edge)
+    drawing.pin("TopMetal1", TOP["N"], n_stub - LINE_W / 2, top_edge - 1.0, n_stub + LINE_W / 2, top_edge)
+    return top_edge
+
+
+def _nearest(low, high, target, pitch, avoid):
+    """The column centre between low and high nearest to target, keeping a pitch from avoid."""
+    places = [low + i * pitch for i in range(int(round((high - low) / pitch)) + 1)]
+    if avoid is not None:
+        places = [x for x in places if abs(x - avoid) > pitch / 2]
+    if not places:
+        raise LacisError("no room for the top-plate pins")
+    return min(places, key=lambda x: (abs(x - target), x))
+
+
+def draw(rec, gds_path):
+    check_record(rec)
+    side = rec["unit"]["w"]
+    site = Site(side)
+    if abs(site.pitch_x - rec["pitch"]["x"]) > 1e-6 or abs(site.pitch_y - rec["pitch"]["y"]) > 1e-6:
+        raise LacisError("placement record pitch does not match the unit site of this lacis")
+    rows, cols, dummies = rec["rows"], rec["cols"], rec["dummies"]
+    units = record.sites(rec)
+    drawing = Drawing(rec["cell"], rec["kit"])
+    for unit in units:
+        drawing.unit(site, unit["row"], unit["col"])
+    active = {(u["row"], u["col"]): u for u in units if u["role"] == "active"}
+
+    # dummy rings, each tied to the next one in
+    for ring in range(dummies):
+        for first, second in ring_pairs(rows - 2 * ring, cols - 2 * ring, ring):
+            bridge(drawing, site, first, second)
+        if ring:
+            bridge(drawing, site, (ring - 1, ring), (ring, ring))
+
+    # bottom plates: Via4 onto a Metal4 track in the column, Metal5 tab where the slot is past the plate
+    slots, under = assign_tracks(rec, site)
+    tracks = {}
+    for (row, col), unit in sorted(active.items()):
+        k = slots[(col, unit["bot"])]
+        x0, y0 = site.centre(row, col)
+        x = x0 + k * TRACK_PITCH
+        y = y0 - VIA_DROP
+        drawing.rect("Via4", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        if abs(k) > under:
+            edge = x0 + (1 if k > 0 else -1) * (site.plate / 2 - 0.1)
+            reach = x + (1 if k > 0 else -1) * (VIA / 2 + ENDCAP)
+            drawing.rect("Metal5", edge, y - 0.15, reach, y + 0.15)
+        top = tracks.get((col, unit["bot"]), (x, y))[1]
+        tracks[(col, unit["bot"])] = (x, max(top, y))
+
+    # Metal3 collectors below the matrix, one for each bottom-plate net
+    order = sorted({net for _, net in tracks}, key=lambda n: _net_key(n, False))
+    bus_y = {net: -BUS_FIRST - index * BUS_PITCH for index, net in enumerate(order)}
+    bottom = -BUS_FIRST - (len(order) - 1) * BUS_PITCH - BUS_W / 2 - BUS_MARGIN
+    pin_track = pin_tracks(tracks, order, rec, site)
+    for net in order:
+        xs = [x for (_, n), (x, _) in tracks.items() if n == net]
+        y = bus_y[net]
+        drawing.rect("Metal3", min(xs) - 0.25, y - BUS_W / 2, max(xs) + 0.25, y + BUS_W / 2)
+    for (col, net), (x, top) in sorted(tracks.items()):
+        y = bus_y[net]
+        low = bottom if pin_track[net] == x else y - VIA / 2 - ENDCAP
+        drawing.rect("Metal4", x - TRACK_W / 2, low, x + TRACK_W / 2, top + VIA / 2 + ENDCAP)
+        drawing.rect("Via3", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    for net, x in pin_track.items():
+        drawing.pin("Metal4", net, x - TRACK_W / 2, bottom, x + TRACK_W / 2, bottom + 0.5)
+
+    top_edge = top_plates(drawing, rec, site, active)
+    if dummies:
+        drawing.pin("TopMetal1", "VSS", *site.pad_box(0, 0))
+
+    # origin at the lower-left corner
+    drawing.shift(0, -bottom)
+    drawing.write(gds_path)
+    return drawing, (cols * site.pitch_x, top_edge - bottom)
+
+
+def generate(out_dir, bits=8, diff=True, placement="cc", dummies=1, side=DEFAULT_SIDE, kit_name=kit.DEFAULT_KIT):
+    """Write placement.json first, then CELL.gds, CELL.lef and weightmap.json from it, into out_dir."""
+    kit.check_kit(kit_name)
+    rec = build_record(bits, diff, placement, dummies, side, kit_name)
+    os.makedirs(out_dir, exist_ok=True)
+    path = os.path.join(out_dir, "placement.json")
+    record.write(rec, path)
+    rec = record.read(path)
+    name = rec["cell"]
+    drawing, size = draw(rec, os.path.join(out_dir, f"{name}.gds"))
+    lef.write_from_layout(drawing.layout, name, size, os.path.join(out_dir, f"{name}.lef"),
+                          uses={"VSS": "GROUND"})
+    with open(os.path.join(out_dir, "weightmap.json"), "w") as handle:
+        json.dump(weight_map(rec), handle, indent=1)
+        handle.write("\n")
+    return rec
