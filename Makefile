@@ -6,7 +6,7 @@ LACIS = $(PYTHON) -m lacis
 PRIMS = unitcap
 ARRAYS = cdac8
 
-.PHONY: all gds lvs pex test signoff clean
+.PHONY: all gds lvs pex test bench signoff clean
 
 all: gds
 
@@ -23,13 +23,19 @@ build/%.spice: build/%.gds
 
 lvs: gds
 	signoff run signoff/prims.toml --only lvs
+	signoff run signoff/sar8.toml --only lvs
 
 pex: gds
 	signoff run signoff/prims.toml --only pex
 	signoff extract signoff/prims.toml $(PRIMS)
+	signoff run signoff/sar8.toml --only pex
+	signoff extract signoff/sar8.toml $(ARRAYS)
 
 test: gds
 	$(PYTHON) -m pytest -q
+
+bench:
+	$(PYTHON) tools/bench_tile.py 8 10
 
 signoff: gds
 	signoff run signoff/prims.toml

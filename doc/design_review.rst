@@ -54,7 +54,7 @@ First review
      - A missing unit planted in the placement record reaches both layout and ``lacis net``, so LVS matches 63 against 63.
      - blocks sign-off
      - The fault is planted in the GDS writer after the record, with one entry for lvs and one for spec:dnl.
-     - Pending (``sar8:lvs:cdac8``, ``sar8:spec:dnl``). ``unitcap`` already writes both views from one record.
+     - The lvs half is built: ``tests/faults/cdac_msb_unit_missing.patch`` makes the GDS writer of ``lacis tile cdac`` leave out the cmim of one P-side MSB unit that the record holds, and ``lacis net`` still lists 64. In ``signoff run signoff/sar8.toml`` on 2026-12-24 the faults check passed, caught by lvs:cdac8 (MSB area 425.88 um2 in the layout against 432.64 in the schematic, 63 against 64 units). ``tests/test_cdac.py`` applies the patch to a copy and counts 323 MIM shapes against 64 MSB units in the record. The spec:dnl half is pending (``sar8:spec:dnl``) until the weights bench exists.
    * - O4
      - Carry compared absolute levels with weights measured with the top plates held, off by about 6.4 LSB at alpha = 0.90.
      - carry row fails

@@ -80,6 +80,76 @@ def test_net_on_a_missing_record(lacis):
     assert listing(lacis.folder) == []
 
 
+def test_tile_writes_its_views(lacis):
+    result = lacis("tile", "cdac", "--bits", "4", "--diff", "--placement", "cc", "--dummies", "1", "--out", "arr")
+    assert result.returncode == 0, result.stderr
+    assert listing(lacis.folder / "arr") == ["cdac4.gds", "cdac4.lef", "map.txt", "placement.json", "weightmap.json"]
+    assert lacis("net", "arr").returncode == 0
+    assert (lacis.folder / "arr" / "cdac4.spice").is_file()
+
+
+def test_tile_default_folder(lacis):
+    assert lacis("tile", "cdac", "--bits", "3", "--diff").returncode == 0
+    assert listing(lacis.folder / "build") == ["cdac3"]
+
+
+@pytest.mark.parametrize("args, words", [
+    (["--bits", "1"], "--bits 1 is outside 2 to 12"),
+    (["--bits", "13"], "--bits 13 is outside 2 to 12"),
+    (["--bits", "8.5"], "invalid int value: '8.5'"),
+    (["--placement", "spiral"], "unknown placement 'spiral'"),
+    (["--dummies", "-1"], "--dummies -1 is negative"),
+    (["--dummies", "5"], "more than the 4 rings"),
+    (["--kit", "nokit"], "kit 'nokit' is not installed on this machine"),
+    (["--side", "1.5"], "TM1.a"),
+])
+def test_tile_bad_input(lacis, args, words):
+    line = one_line_error(lacis("tile", "cdac", "--diff", *args))
+    assert words in line
+    assert listing(lacis.folder) == []
+
+
+def test_tile_single_ended_is_refused(lacis):
+    line = one_line_error(lacis("tile", "cdac", "--bits", "8"))
+    assert "differential arrays only" in line
+    assert listing(lacis.folder) == []
+
+
+@pytest.mark.parametrize("bits", ["2", "12"])
+def test_tile_at_the_bit_limits(lacis, bits):
+    assert lacis("tile", "cdac", "--bits", bits, "--diff", "--out", "arr").returncode == 0
+
+
+BAD_CDAC_RECORDS = [
+    ("cdac_record_bit_outside.json", "has bit 2, outside 0 to 1"),
+    ("cdac_record_wired_across.json", "is wired to TOPP/BN1, not to side N bit 1"),
+    ("cdac_record_no_bits.json", "'bits' is missing or not an integer"),
+    ("cdac_record_bad_placement.json", "unknown placement 'spiral'"),
+]
+
+
+@pytest.mark.parametrize("case, words", BAD_CDAC_RECORDS)
+def test_net_on_a_bad_array_record(lacis, case, words):
+    shutil.copy(os.path.join(CASES, case), lacis.folder / "placement.json")
+    line = one_line_error(lacis("net", "placement.json"))
+    assert words in line
+    assert listing(lacis.folder) == ["placement.json"]
+
+
+def test_net_on_a_good_array_record(lacis):
+    shutil.copy(os.path.join(CASES, "cdac_record_good.json"), lacis.folder / "placement.json")
+    assert lacis("net", "placement.json").returncode == 0
+    assert listing(lacis.folder) == ["cdac2.spice", "placement.json"]
+
+
+def test_bad_array_records_differ_from_a_good_one_in_one_place():
+    good = json.load(open(os.path.join(CASES, "cdac_record_good.json")))
+    for case, _ in BAD_CDAC_RECORDS:
+        bad = json.load(open(os.path.join(CASES, case)))
+        changed = [key for key in set(good) | set(bad) if good.get(key) != bad.get(key)]
+        assert len(changed) == 1, (case, changed)
+
+
 BAD_RECORDS = [
     ("record_wrong_format.json", "format is not lacis-placement-1"),
     ("record_unit_twice.json", "used twice"),

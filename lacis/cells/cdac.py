@@ -158,9 +158,11 @@ def check_record(rec):
         if unit["role"] != "active":
             continue
         part, bit = unit.get("side"), unit.get("bit")
-        if part not in SIDES or not isinstance(bit, int) or isinstance(bit, bool) or not 0 <= bit < bits:
-            raise LacisError(f"placement record {rec['cell']}: unit ({unit['row']}, {unit['col']}) "
-                             f"has no valid side and bit")
+        where = f"placement record {rec['cell']}: unit ({unit['row']}, {unit['col']})"
+        if part not in SIDES:
+            raise LacisError(f"{where} has side {part!r}, not P or N")
+        if not isinstance(bit, int) or isinstance(bit, bool) or not 0 <= bit < bits:
+            raise LacisError(f"{where} has bit {bit!r}, outside 0 to {bits - 1}")
         if unit["top"] != TOP[part] or unit["bot"] != bottom_net(part, bit):
             raise LacisError(f"placement record {rec['cell']}: unit ({unit['row']}, {unit['col']}) "
                              f"is wired to {unit['top']}/{unit['bot']}, not to side {part} bit {bit}")
@@ -196,6 +198,19 @@ def weight_map(rec):
             "centre_um": [round(centre[0], 6), round(centre[1], 6)],
             "note": "centroids are measured from the matrix centre; positions are (row, col) of the placement record",
             "bits": entries}
+
+
+def placement_map(rec):
+    """The matrix as text, top row first: P6 is a P-side unit of bit 6, n6 an N-side one, .. a dummy."""
+    names = {}
+    for unit in rec["units"]:
+        if unit["role"] == "active":
+            names[(unit["row"], unit["col"])] = ("P" if unit["side"] == "P" else "n") + str(unit["bit"])
+    width = max(len(name) for name in names.values())
+    lines = [f"{rec['cell']}: {rec['rows']} x {rec['cols']} sites, top row first; P = TOPP side, n = TOPN side, .. = dummy"]
+    for row in range(rec["rows"] - 1, -1, -1):
+        lines.append(" ".join(names.get((row, col), "..").rjust(width) for col in range(rec["cols"])))
+    return "\n".join(lines) + "\n"
 
 
 def slot_order(site):
@@ -427,7 +442,7 @@ def draw(rec, gds_path):
 
 
 def generate(out_dir, bits=8, diff=True, placement="cc", dummies=1, side=DEFAULT_SIDE, kit_name=kit.DEFAULT_KIT):
-    """Write placement.json first, then CELL.gds, CELL.lef and weightmap.json from it, into out_dir."""
+    """Write placement.json first, then CELL.gds, CELL.lef, weightmap.json and map.txt from it, into out_dir."""
     kit.check_kit(kit_name)
     rec = build_record(bits, diff, placement, dummies, side, kit_name)
     os.makedirs(out_dir, exist_ok=True)
@@ -441,4 +456,6 @@ def generate(out_dir, bits=8, diff=True, placement="cc", dummies=1, side=DEFAULT
     with open(os.path.join(out_dir, "weightmap.json"), "w") as handle:
         json.dump(weight_map(rec), handle, indent=1)
         handle.write("\n")
+    with open(os.path.join(out_dir, "map.txt"), "w") as handle:
+        handle.write(placement_map(rec))
     return rec

@@ -9,7 +9,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
 
-from lacis.cells import unitcap  # noqa: E402
+from lacis.cells import cdac, unitcap  # noqa: E402
 
 
 def dump(record, name):
@@ -34,6 +34,15 @@ def main():
     variant(good, "record_nokit.json", lambda r: r.update(kit="nokit"))
     variant(good, "record_rows_text.json", lambda r: r.update(rows="3"))
     variant(good, "record_wrong_format.json", lambda r: r.update(format="lacis-placement-0"))
+
+    # a two-bit array record and one fault each in its own fields
+    small = cdac.build_record(bits=2)
+    dump(small, "cdac_record_good.json")
+    active = [i for i, u in enumerate(small["units"]) if u["role"] == "active"]
+    variant(small, "cdac_record_bit_outside.json", lambda r: r["units"][active[0]].update(bit=2))
+    variant(small, "cdac_record_wired_across.json", lambda r: r["units"][active[0]].update(top="TOPP" if r["units"][active[0]]["top"] == "TOPN" else "TOPN"))
+    variant(small, "cdac_record_no_bits.json", lambda r: r.pop("bits"))
+    variant(small, "cdac_record_bad_placement.json", lambda r: r.update(placement="spiral"))
 
     # cut off half way
     text = open(os.path.join(HERE, "record_good.json")).read()

@@ -10,7 +10,8 @@ Its first block is `sar8`, the analog core of an 8-bit differential top-plate-sa
 |---|---|---|
 | `unitcap` | drawn, clean in DRC, LVS, PEX and LEF; `unit_cap` row met at tt, ss_cold and ff_hot | [doc/unitcap.rst](doc/unitcap.rst) |
 | `pair`, `mirror`, `switch`, `ring` | not drawn yet | on the pending list |
-| `cdac8`, `driver`, `comparator`, `sar8` | not drawn yet | on the pending list |
+| `cdac8` | compiled by `lacis tile cdac`, clean in DRC, LVS, PEX and LEF; its missing-unit fault fails LVS | [doc/cdac8.rst](doc/cdac8.rst); the dnl and inl rows wait for the weights bench |
+| `driver`, `comparator`, `sar8` | not drawn yet | on the pending list |
 
 Every open item is a row of `signoff/pending`, which CI prints. The design review of the plan and its follow-up cases are tabled in [doc/design_review.rst](doc/design_review.rst).
 
@@ -53,9 +54,26 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | Command | Writes |
 |---|---|
 | `lacis prim unitcap [--side 2.6] [--kit ihp-sg13g2] [--out build/unitcap]` | `placement.json`, `unitcap.gds`, `unitcap.lef` |
+| `lacis tile cdac --bits 8 --diff [--placement cc] [--dummies 1] [--side 2.6] [--kit ihp-sg13g2] [--out build/cdac8]` | `placement.json`, `cdac8.gds`, `cdac8.lef`, `weightmap.json` (each bit and side: unit positions, count, centroid), `map.txt` |
 | `lacis net FOLDER_OR_RECORD [--out FILE]` | `CELL.spice`, the schematic netlist, written from the placement record |
 
-A bad input (an unknown cell, a unit side under the kit's minimum, a kit that is not installed, a missing or garbled placement record) ends with one line on stderr and exit status 2, and writes nothing. A build is written into a temporary folder first and moved into place only when every view was written, so a failed run leaves an earlier build as it was.
+A bad input (an unknown cell, a unit side under the kit's minimum, bits outside 2 to 12, an unknown placement, a negative dummy count, a kit that is not installed, a missing or garbled placement record) ends with one line on stderr and exit status 2, and writes nothing. A build is written into a temporary folder first and moved into place only when every view was written, so a failed run leaves an earlier build as it was.
+
+`lacis tile cdac` compiles differential arrays of 2 to 12 bits with a common-centroid placement (`cc`, the only one so far) and 0 to 4 dummy rings. Single-ended arrays are not built yet, so `--diff` is required.
+
+## Compiler speed
+
+`make bench` runs `tools/bench_tile.py`, which times five runs of `lacis tile cdac` at each size, each a fresh process in a fresh folder, and prints the median. On 2026-12-24, on one core of the development machine (`taskset -c 0 python3 tools/bench_tile.py 8 10 12`):
+
+| Bits | Units with dummies | Median (s) | Range (s) |
+|---|---|---|---|
+| 8 | 324 | 0.73 | 0.62 to 0.80 |
+| 10 | 1,156 | 0.67 | 0.62 to 0.74 |
+| 12 | 4,356 | 0.98 | 0.97 to 1.24 |
+
+Most of that time is the start of Python and the kit's PCell library. The target for 8 bits is under 5 s. This is a benchmark and not a test, so CI does not time it.
+
+Magic's extraction of `cdac8` (`signoff extract signoff/sar8.toml cdac8`, 324 cmim, parasitics "c") took 1.5 s of wall time on the same day. The whole `signoff run signoff/sar8.toml`, with the missing-unit fault, took 12.9 s.
 
 ## Repository
 
@@ -68,3 +86,4 @@ A bad input (an unknown cell, a unit side under the kit's minimum, a kit that is
 | `views/` | committed LEF and schematic netlists, which `signoff` compares with the ones just built |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/faults/` for planted-fault patches |
 | `doc/` | cell notes and the design review |
+| `tools/` | the compiler benchmark |
