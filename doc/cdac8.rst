@@ -88,7 +88,7 @@ to the other side's bottoms     3.07         3.07
 total                           104.21       102.63
 ==============================  ===========  ===========
 
-Most of the wiring capacitance is between bottom-plate nets, which loads the drivers but not the top plates. The own-side bottom-to-top coupling is 0.41 to 0.46 fF a unit for bits 7 to 2 and adds to each bit's weight. The weights bench will measure what this means for DNL and INL. With the unit at 10.78 fF (the ``unit_cap`` figure at tt) and the sums above, the array alone sets alpha = C_array/C_Total at 0.96 on each side, counting the coupling between the top plates twice. That leaves room for the comparator and the sampling switches in the 0.85 of the attenuation row.
+Most of the wiring capacitance is between bottom-plate nets, which loads the drivers but not the top plates. The own-side bottom-to-top coupling is 0.41 to 0.46 fF a unit for bits 7 to 2 and adds to each bit's weight. Bits 4, 3 and 2 sit in the two rows at the centre line, where their plates also couple to the other side's top plate across the boundary (0.84 fF for bit 4's eight units against 0.73 fF for bit 7's 64). Own minus other, bit 4 gets 0.31 fF a unit against 0.44 fF for bit 7, which is about 1 fF, or 0.09 LSB, short of a proportional weight. The weights bench will measure what this and the mismatch mean for DNL and INL. With the unit at 10.78 fF (the ``unit_cap`` figure at tt) and the sums above, the array alone sets alpha = C_array/C_Total at 0.96 on each side, counting the coupling between the top plates twice. That leaves room for the comparator and the sampling switches in the 0.85 of the attenuation row.
 
 Other sizes
 -----------

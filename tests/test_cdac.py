@@ -179,3 +179,19 @@ def test_missing_unit_fault_drops_one_msb_cmim(tmp_path):
     assert region(layout, "MIM").merged().count() == 323
     rec = record.read(str(copy / "out"))
     assert sum(1 for u in rec["units"] if u["role"] == "active" and u["bot"] == "BP7") == 64
+
+
+def test_a_top_plate_left_in_two_pieces_fails(tmp_path, monkeypatch):
+    # without the middle P spine, the two rows of TOPP's upper-right quarter join nothing,
+    # so the net falls into the collector's piece and one piece for each row
+    rec = cdac.build_record(bits=4)
+    full = cdac.spines(rec)
+    monkeypatch.setattr(cdac, "spines", lambda r: {c: n for c, n in full.items() if c != max(full) - 1})
+    with pytest.raises(LacisError, match="TOPP top plates fall into 3 unconnected groups"):
+        cdac.draw(rec, str(tmp_path / "cdac4.gds"))
+
+
+def test_all_spines_join_every_unit(tmp_path):
+    rec = cdac.build_record(bits=4)
+    cdac.draw(rec, str(tmp_path / "cdac4.gds"))
+    assert sorted(cdac.spines(rec).values()) == ["TOPN", "TOPN", "TOPP", "TOPP"]
