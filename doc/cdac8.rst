@@ -73,6 +73,8 @@ lef         PASS    19 pins, no metal outside a PIN or OBS
 faults      PASS    one unit removed from the MSB array, caught by lvs
 ==========  ======  ==========================================================
 
+The committed ``views/cdac8.lef`` and ``views/cdac8.spice`` equal the ones just built (rebuilt check, added after that run and passing in every run since).
+
 The area is 11,686 um2. The whole run took 12.9 s of wall time. ``signoff extract signoff/sar8.toml cdac8`` took 1.5 s (190 capacitors). With ``parasitics = "rc"`` in a scratch configuration outside CI it took 2.6 s and gave 1,217 resistors. The sign-off keeps "c", because the weights of the array need only capacitances.
 
 The extracted netlist of that run, its capacitors summed by net pair:

@@ -43,7 +43,7 @@ def _tile(args):
     out = args.out or os.path.join("build", f"cdac{args.bits}")
     rec = _stage(out, lambda folder: cdac.generate(folder, args.bits, args.diff, args.placement,
                                                    args.dummies, args.side, args.kit))
-    print(f"{rec['cell']}: placement.json, {rec['cell']}.gds, {rec['cell']}.lef, weightmap.json and map.txt written to {out}")
+    print(f"{rec['cell']}: placement.json, {rec['cell']}.spice, .gds, .lef, weightmap.json and map.txt written to {out}")
     return 0
 
 

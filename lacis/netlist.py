@@ -40,7 +40,7 @@ def write(path, out=None):
     lines = subckt(rec)
     folder = os.path.dirname(path)
     out = out or os.path.join(folder, f"{rec['cell']}.spice")
-    text = [f"* {rec['cell']}: schematic netlist written by 'lacis net' from its placement record", *lines, ""]
+    text = [f"* {rec['cell']}: schematic netlist written by lacis from its placement record", *lines, ""]
     with open(out, "w") as handle:
         handle.write("\n".join(text))
     return out

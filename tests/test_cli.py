@@ -83,7 +83,7 @@ def test_net_on_a_missing_record(lacis):
 def test_tile_writes_its_views(lacis):
     result = lacis("tile", "cdac", "--bits", "4", "--diff", "--placement", "cc", "--dummies", "1", "--out", "arr")
     assert result.returncode == 0, result.stderr
-    assert listing(lacis.folder / "arr") == ["cdac4.gds", "cdac4.lef", "map.txt", "placement.json", "weightmap.json"]
+    assert listing(lacis.folder / "arr") == ["cdac4.gds", "cdac4.lef", "cdac4.spice", "map.txt", "placement.json", "weightmap.json"]
     assert lacis("net", "arr").returncode == 0
     assert (lacis.folder / "arr" / "cdac4.spice").is_file()
 

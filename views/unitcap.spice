@@ -1,4 +1,4 @@
-* unitcap: schematic netlist written by 'lacis net' from its placement record
+* unitcap: schematic netlist written by lacis from its placement record
 .subckt unitcap TOP BOT VSS
 XC0_0 VSS VSS cap_cmim w=2.6u l=2.6u
 XC0_1 VSS VSS cap_cmim w=2.6u l=2.6u

@@ -3,7 +3,7 @@
 import json
 import os
 
-from .. import kit, lef, record
+from .. import kit, lef, netlist, record
 from ..errors import LacisError
 from ..mimgrid import Drawing, Site, bridge, ring_pairs
 
@@ -442,13 +442,14 @@ def draw(rec, gds_path):
 
 
 def generate(out_dir, bits=8, diff=True, placement="cc", dummies=1, side=DEFAULT_SIDE, kit_name=kit.DEFAULT_KIT):
-    """Write placement.json first, then CELL.gds, CELL.lef, weightmap.json and map.txt from it, into out_dir."""
+    """Write placement.json first, then CELL.spice, CELL.gds, CELL.lef, weightmap.json and map.txt from it."""
     kit.check_kit(kit_name)
     rec = build_record(bits, diff, placement, dummies, side, kit_name)
     os.makedirs(out_dir, exist_ok=True)
     path = os.path.join(out_dir, "placement.json")
     record.write(rec, path)
     rec = record.read(path)
+    netlist.write(path)
     name = rec["cell"]
     drawing, size = draw(rec, os.path.join(out_dir, f"{name}.gds"))
     lef.write_from_layout(drawing.layout, name, size, os.path.join(out_dir, f"{name}.lef"),

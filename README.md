@@ -54,7 +54,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | Command | Writes |
 |---|---|
 | `lacis prim unitcap [--side 2.6] [--kit ihp-sg13g2] [--out build/unitcap]` | `placement.json`, `unitcap.gds`, `unitcap.lef` |
-| `lacis tile cdac --bits 8 --diff [--placement cc] [--dummies 1] [--side 2.6] [--kit ihp-sg13g2] [--out build/cdac8]` | `placement.json`, `cdac8.gds`, `cdac8.lef`, `weightmap.json` (each bit and side: unit positions, count, centroid), `map.txt` |
+| `lacis tile cdac --bits 8 --diff [--placement cc] [--dummies 1] [--side 2.6] [--kit ihp-sg13g2] [--out build/cdac8]` | `placement.json`, `cdac8.spice`, `cdac8.gds`, `cdac8.lef`, `weightmap.json` (each bit and side: unit positions, count, centroid), `map.txt` |
 | `lacis net FOLDER_OR_RECORD [--out FILE]` | `CELL.spice`, the schematic netlist, written from the placement record |
 
 A bad input (an unknown cell, a unit side under the kit's minimum, bits outside 2 to 12, an unknown placement, a negative dummy count, a kit that is not installed, a missing or garbled placement record) ends with one line on stderr and exit status 2, and writes nothing. A build is written into a temporary folder first and moved into place only when every view was written, so a failed run leaves an earlier build as it was.
