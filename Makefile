@@ -6,7 +6,7 @@ LACIS = $(PYTHON) -m lacis
 PRIMS = unitcap
 ARRAYS = cdac8
 
-.PHONY: all gds lvs pex test bench signoff clean
+.PHONY: all gds lvs pex test bench arrays signoff clean
 
 all: gds
 
@@ -36,6 +36,13 @@ test: gds
 
 bench:
 	$(PYTHON) tools/bench_tile.py 8 10
+
+# other sizes: 4 bits without a dummy ring, 6 bits with two rings
+arrays:
+	for bits in 2 3 5 10; do $(LACIS) tile cdac --bits $$bits --diff --out build/arrays/cdac$$bits || exit 1; done
+	$(LACIS) tile cdac --bits 4 --diff --dummies 0 --out build/arrays/cdac4
+	$(LACIS) tile cdac --bits 6 --diff --dummies 2 --out build/arrays/cdac6
+	signoff run signoff/arrays.toml --only drc,lvs,lef
 
 signoff: gds
 	signoff run signoff/prims.toml

@@ -1,7 +1,7 @@
 cdac8
 =====
 
-``cdac8`` holds both capacitor arrays of the differential DAC, {64, 32, 16, 8, 4, 2, 1, 1} units on each side, in one 16 x 16 matrix of 2.6 x 2.6 um cmim units with one ring of dummy units, 18 x 18 sites in all. It is compiled by ``lacis tile cdac --bits 8 --diff --placement cc --dummies 1``, which writes the placement record first and then the GDS, the LEF, a weight map (``weightmap.json``) and a placement map (``map.txt``) from it. ``lacis net build/cdac8`` writes the schematic netlist from the same record, one ``cap_cmim`` instance a unit, so LVS compares the drawn wiring with the intended bit assignment.
+``cdac8`` holds both capacitor arrays of the differential DAC, {64, 32, 16, 8, 4, 2, 1, 1} units on each side, in one 16 x 16 matrix of 2.6 x 2.6 um cmim units with one ring of dummy units, 18 x 18 sites in all. It is compiled by ``lacis tile cdac --bits 8 --diff --placement cc --dummies 1``, which writes the placement record first and then, from it, the schematic netlist, the GDS, the LEF, a weight map (``weightmap.json``) and a placement map (``map.txt``). ``lacis net build/cdac8`` writes the same netlist again from the record, one ``cap_cmim`` instance a unit, so LVS compares the drawn wiring with the intended bit assignment.
 
 Placement
 ---------
@@ -40,9 +40,9 @@ Routing
 
 Bottom plates. Each unit drops one Via4 in the lower margin of its Metal5 plate onto a vertical Metal4 track (0.2 um on a 0.41 um pitch) that belongs to its bit and side. A column has up to nine track slots under its plates, so the tracks stay under the Metal5 plates, which shield them from the top plates. Larger arrays (10 bits and up) also use channel slots, reached by a short Metal5 tab from the plate. The tracks run down through the dummy row to sixteen Metal3 collectors below the array, one a net, and one track of each net goes on to the lower edge as its pin. The P pins spread over the left half in bit order and the N pins mirror them on the right, so each driver can sit under its own pin.
 
-Top plates. The units of one side along a row are joined by TopMetal1 bridges 1.64 um wide (TM1.a). Where a neighbour belongs to the other side or is a dummy, a 0.7 um stub of the same width covers the plate margin instead, so every unit sees the same TopMetal1 over its margin on both sides. There are no bridges between rows, except between the single units at the centre and their partners. Four TopMetal2 spines with a TopVia2 on each of their own side's units join the rows. The outer columns serve the lower quarters and cross the upper ones, and the two middle columns serve the upper quarters. Above the matrix, ``TOPP`` collects on TopMetal1 and ``TOPN`` on TopMetal2, and both leave on TopMetal1 at the upper edge, facing the comparator. The plan has the top plates collected on TopMetal1. We kept TopMetal1 for the rows and used TopMetal2 for the joins, because the two sides' quarters meet only at the centre point, where no single layer can join both diagonals.
+Top plates. The units of one side along a row are joined by TopMetal1 bridges 1.64 um wide (TM1.a). Where a neighbour belongs to the other side or is a dummy, a 0.7 um stub of the same width covers the plate margin instead, so every unit sees the same TopMetal1 over its margin on both sides. There are no bridges between rows, except between the single units at the centre and their partners. Four TopMetal2 spines with a TopVia2 on each of their own side's units join the rows. The outer columns serve the lower quarters and cross the upper ones, and the two middle columns serve the upper quarters. Above the matrix, both top plates collect on TopMetal1, ``TOPP`` in a collector next to the matrix and ``TOPN`` in a second one above it. The ``TOPN`` spine of the upper-left quarter crosses the ``TOPP`` collector on TopMetal2. ``TOPN`` leaves the cell on its collector at the upper edge, and ``TOPP`` on a TopMetal1 lead that runs up past the left end of the ``TOPN`` collector, so both pins face the comparator. The rows themselves stay on TopMetal1. The joins between rows are on TopMetal2, because the two quarters of a side meet only at the centre point and the other side's quarters meet there too, so no single layer can join both diagonals.
 
-Our first drawing ran a TopMetal2 line over every column, ``TOPP`` and ``TOPN`` in turn. Its extraction (``signoff run signoff/sar8.toml`` on 2026-12-24, the netlist's capacitors summed by net pair) gave 85 fF between ``TOPP`` and ``TOPN``, mostly sidewall between neighbouring TopMetal2 lines 4 um apart along the whole array. Between the top plates that counts twice in the differential attenuation, which would have cost about 0.09 of alpha (0.87 against 0.96 by the sums below). It also had 8 fF more from ``TOPP`` to ``VSS`` than from ``TOPN``, because ``TOPP``'s collector ran along the dummy row. The spines cut the coupling to 13 fF and the difference to 1.6 fF (table below). A hand estimate with the sidewall and overlap coefficients of the kit's Magic rules gives 9 fF of coupling: 4.1 fF across the row boundary at the centre, 2.4 fF across the column boundary, 1.7 fF between the two middle spines and 1.0 fF where the outer spines cross the other side's pads.
+Our first drawing ran a TopMetal2 line over every column, ``TOPP`` and ``TOPN`` in turn, and collected ``TOPN`` on TopMetal2. Its extraction (``signoff run signoff/sar8.toml`` on 2026-12-24, the capacitors of the netlist summed by net pair) gave 85 fF between ``TOPP`` and ``TOPN``, mostly sidewall between neighbouring TopMetal2 lines 4 um apart along the whole array. In the differential attenuation that coupling counts twice, which would have cost about 0.09 of alpha (0.87 against 0.96). ``TOPP`` also had 8 fF more than ``TOPN`` to ``VSS``, because its collector ran along the whole dummy row. The spines cut the coupling to 13.5 fF and the difference between the two totals to 0.4 fF (table below). By hand, with the sidewall and overlap coefficients of the kit's Magic extraction rules (TopMetal1 sidewall 162 aF/um over the spacing plus 0.343 um, TopMetal2 sidewall 227 aF/um over the spacing plus 1.893 um, TopMetal2 over TopMetal1 13 aF/um2), the coupling comes to about 10 fF: 4.1 fF across the row boundary at the centre, 2.4 fF across the column boundary, 1.7 fF between the two middle spines, 1.0 fF where the outer spines cross the other side's pads and 0.6 fF where the two collectors overlap. The rest is fringe that the hand sum leaves out.
 
 Ports
 -----
@@ -56,38 +56,37 @@ BN7 ... BN0           Metal4     bottom plates of the N array
 VSS                   TopMetal1  both plates of every dummy, on the lower-left dummy
 ====================  =========  ====================================================
 
-The cell is 108 x 110.45 um: 18 x 6.0 um by 18 x 4.8 um of matrix, 14.05 um of collectors below and 10 um above.
+The LEF boundary is 108 x 110.45 um: 18 x 6.0 um by 18 x 4.8 um of matrix, 14.05 um of bottom-plate collectors below and 10 um of top-plate collectors above. The drawn shapes cover 11,686 um2 (the ``cdac8.area_um2`` figure of the lvs check, the bounding box of the drawing, which starts 1.1 um inside the boundary on the left and right).
 
 Results
 -------
 
-From ``signoff run signoff/sar8.toml`` on 2026-12-24 (report in ``build/signoff/sar8/report.json``):
+From ``signoff run signoff/sar8.toml`` on 2026-12-24 after the last change to the layout (report in ``build/signoff/sar8/report.json``):
 
 ==========  ======  ==========================================================
 Check       Result  Detail
 ==========  ======  ==========================================================
-drc         PASS    no violation (9 s)
+drc         PASS    no violation, 7.1 s
 lvs         PASS    324 devices and 19 ports match, port order as configured
-pex         PASS    1773 fF of wiring capacitance, Magic, parasitics "c"
+pex         PASS    1774 fF of wiring capacitance, Magic, parasitics "c", 0.8 s
 lef         PASS    19 pins, no metal outside a PIN or OBS
+rebuilt     PASS    ``views/cdac8.lef`` and ``views/cdac8.spice`` as just built
 faults      PASS    one unit removed from the MSB array, caught by lvs
 ==========  ======  ==========================================================
 
-The committed ``views/cdac8.lef`` and ``views/cdac8.spice`` equal the ones just built (rebuilt check, added after that run and passing in every run since).
-
-The area is 11,686 um2. The whole run took 12.9 s of wall time. ``signoff extract signoff/sar8.toml cdac8`` took 1.5 s (190 capacitors). With ``parasitics = "rc"`` in a scratch configuration outside CI it took 2.6 s and gave 1,217 resistors. The sign-off keeps "c", because the weights of the array need only capacitances.
+The whole run took 11.7 s of wall time. ``signoff extract signoff/sar8.toml cdac8`` took 1.5 s on the same day and wrote 190 capacitors. The sign-off keeps parasitics "c", because the weights of the array need only capacitances.
 
 The extracted netlist of that run, its capacitors summed by net pair:
 
 ==============================  ===========  ===========
 Pair                            TOPP (fF)    TOPN (fF)
 ==============================  ===========  ===========
-to the other top plate          13.18        13.18
+to the other top plate          13.53        13.53
 to VSS (dummies)                11.66        9.62
-to the substrate                19.51        19.96
+to the substrate                19.30        20.89
 to its own bottom plates        56.80        56.79
 to the other side's bottoms     3.07         3.07
-total                           104.21       102.63
+total                           104.35       103.91
 ==============================  ===========  ===========
 
 Most of the wiring capacitance is between bottom-plate nets, which loads the drivers but not the top plates. The own-side bottom-to-top coupling is 0.41 to 0.46 fF a unit for bits 7 to 2 and adds to each bit's weight. Bits 4, 3 and 2 sit in the two rows at the centre line, where their plates also couple to the other side's top plate across the boundary (0.84 fF for bit 4's eight units against 0.73 fF for bit 7's 64). Own minus other, bit 4 gets 0.31 fF a unit against 0.44 fF for bit 7, which is about 1 fF, or 0.09 LSB, short of a proportional weight. The weights bench will measure what this and the mismatch mean for DNL and INL. With the unit at 10.78 fF (the ``unit_cap`` figure at tt) and the sums above, the array alone sets alpha = C_array/C_Total at 0.96 on each side, counting the coupling between the top plates twice. That leaves room for the comparator and the sampling switches in the 0.85 of the attenuation row.
@@ -95,4 +94,4 @@ Most of the wiring capacitance is between bottom-plate nets, which loads the dri
 Other sizes
 -----------
 
-Arrays of 2, 3, 4 (no dummy ring), 5, 6 (two dummy rings) and 10 bits were compiled and run through ``signoff`` drc, lvs and lef in a scratch configuration outside CI on 2026-12-24. All passed, with 16 to 1,156 devices. Only ``cdac8`` is signed off in CI. A unit smaller than 2.6 um has fewer track slots, and the compiler stops with a clear message when a column would need more tracks than its slots (12 bits at 2.0 um, for example).
+``make arrays`` compiles arrays of 2, 3, 4 (no dummy ring), 5, 6 (two dummy rings) and 10 bits into ``build/arrays`` and runs drc, lvs and lef of ``signoff/arrays.toml`` on them. On 2026-12-24 all three checks passed on all six, with 16 to 1,156 devices. CI does not run it, and only ``cdac8`` is in the converter's sign-off configuration. A unit smaller than 2.6 um has fewer track slots, and the compiler stops with a clear message when a column would need more tracks than its slots (12 bits at 2.0 um, for example).

@@ -33,9 +33,9 @@ def write(path, out=None):
     path = record.locate(path)
     rec = record.read(path)
     kit.check_kit(rec["kit"])
-    if rec["cell"].startswith("cdac"):
-        from .cells import cdac
+    from .cells import cdac
 
+    if cdac.is_array(rec):
         cdac.check_record(rec)
     lines = subckt(rec)
     folder = os.path.dirname(path)

@@ -136,8 +136,9 @@ def test_every_port_is_a_labelled_pin(built):
     out, rec, layout = built
     pins, _ = lef.collect(layout, "cdac8")
     assert {name for name, _, _ in pins} == set(rec["ports"])
-    bottoms = {name: layer for name, layer, _ in pins if name.startswith("B")}
-    assert set(bottoms.values()) == {"Metal4"}
+    layers = {name: layer for name, layer, _ in pins}
+    assert {layers[name] for name in rec["ports"] if name.startswith("B")} == {"Metal4"}
+    assert layers["TOPP"] == layers["TOPN"] == layers["VSS"] == "TopMetal1"
     assert "MACRO cdac8" in open(out / "cdac8.lef").read()
 
 
@@ -179,6 +180,13 @@ def test_missing_unit_fault_drops_one_msb_cmim(tmp_path):
     assert region(layout, "MIM").merged().count() == 323
     rec = record.read(str(copy / "out"))
     assert sum(1 for u in rec["units"] if u["role"] == "active" and u["bot"] == "BP7") == 64
+    # the site left empty is a P-side MSB site of the record
+    drawn = {(p.bbox().center().x, p.bbox().center().y) for p in region(layout, "MIM").merged().each()}
+    shift = min(y for _, y in drawn) - round(0.5 * rec["pitch"]["y"] * 1000)
+    empty = [u for u in rec["units"]
+             if (round((u["col"] + 0.5) * rec["pitch"]["x"] * 1000),
+                 round((u["row"] + 0.5) * rec["pitch"]["y"] * 1000) + shift) not in drawn]
+    assert [(u["role"], u.get("side"), u.get("bit")) for u in empty] == [("active", "P", 7)]
 
 
 def test_a_top_plate_left_in_two_pieces_fails(tmp_path, monkeypatch):

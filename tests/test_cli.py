@@ -125,6 +125,12 @@ BAD_CDAC_RECORDS = [
     ("cdac_record_wired_across.json", "is wired to TOPP/BN1, not to side N bit 1"),
     ("cdac_record_no_bits.json", "'bits' is missing or not an integer"),
     ("cdac_record_bad_placement.json", "unknown placement 'spiral'"),
+    ("cdac_record_bit_negative.json", "has bit -1, outside 0 to 1"),
+    ("cdac_record_side_q.json", "has side 'Q', not P or N"),
+    ("cdac_record_no_dummies.json", "'dummies' is missing or not an integer"),
+    ("cdac_record_ring_count.json", "4 x 4 sites, but 2 bits with 0 dummy rings need 2 x 2"),
+    ("cdac_record_ring_unit_active.json", "unit (0, 0) is active, but the site is in the dummy rings"),
+    ("cdac_record_bit_short.json", "side P bit 0 has 2 units, not 1"),
 ]
 
 

@@ -573,6 +573,8 @@ MACRO cdac8
       RECT 103.740 17.710 106.260 99.310 ;
       RECT 4.260 15.190 106.260 17.710 ;
       RECT 8.000 103.450 58.000 105.950 ;
+      RECT 50.000 109.450 68.000 110.450 ;
+      RECT 50.000 107.950 70.000 109.450 ;
       RECT 79.740 65.270 82.260 65.710 ;
       RECT 55.040 63.630 97.740 65.270 ;
       RECT 79.740 67.990 82.260 68.430 ;
@@ -594,7 +596,7 @@ MACRO cdac8
       RECT 79.740 94.070 82.260 94.510 ;
       RECT 55.040 92.430 97.740 94.070 ;
       RECT 79.740 63.190 82.260 63.630 ;
-      RECT 100.260 87.630 100.960 89.270 ;
+      RECT 70.000 107.950 100.000 110.450 ;
       RECT 97.740 87.190 100.260 89.710 ;
       RECT 85.740 87.190 88.260 87.630 ;
       RECT 85.740 91.990 88.260 92.430 ;
@@ -606,7 +608,7 @@ MACRO cdac8
       RECT 100.260 92.430 100.960 94.070 ;
       RECT 97.740 91.990 100.260 94.510 ;
       RECT 91.740 87.190 94.260 87.630 ;
-      RECT 67.740 91.990 70.260 92.430 ;
+      RECT 100.260 87.630 100.960 89.270 ;
       RECT 73.740 91.990 76.260 92.430 ;
       RECT 67.740 89.270 70.260 89.710 ;
       RECT 73.740 89.270 76.260 89.710 ;
@@ -622,7 +624,7 @@ MACRO cdac8
       RECT 61.740 89.270 64.260 89.710 ;
       RECT 55.740 91.990 58.260 92.430 ;
       RECT 61.740 91.990 64.260 92.430 ;
-      RECT 68.000 107.950 70.000 109.450 ;
+      RECT 67.740 91.990 70.260 92.430 ;
       RECT 73.740 70.070 76.260 70.510 ;
       RECT 73.740 65.270 76.260 65.710 ;
       RECT 55.740 65.270 58.260 65.710 ;
@@ -663,36 +665,36 @@ MACRO cdac8
       RECT 73.740 63.190 76.260 63.630 ;
       RECT 61.740 70.070 64.260 70.510 ;
       RECT 67.740 70.070 70.260 70.510 ;
-      RECT 85.740 70.070 88.260 70.510 ;
-      RECT 100.260 78.030 100.960 79.670 ;
-      RECT 97.740 77.590 100.260 80.110 ;
-      RECT 91.740 70.070 94.260 70.510 ;
-      RECT 100.260 63.630 100.960 65.270 ;
-      RECT 85.740 74.870 88.260 75.310 ;
       RECT 91.740 74.870 94.260 75.310 ;
-      RECT 100.260 68.430 100.960 70.070 ;
-      RECT 85.740 82.390 88.260 82.830 ;
-      RECT 91.740 82.390 94.260 82.830 ;
+      RECT 85.740 65.270 88.260 65.710 ;
       RECT 100.260 73.230 100.960 74.870 ;
       RECT 97.740 72.790 100.260 75.310 ;
-      RECT 97.740 67.990 100.260 70.510 ;
+      RECT 85.740 82.390 88.260 82.830 ;
+      RECT 91.740 82.390 94.260 82.830 ;
+      RECT 100.260 63.630 100.960 65.270 ;
+      RECT 97.740 63.190 100.260 65.710 ;
+      RECT 91.740 65.270 94.260 65.710 ;
       RECT 85.740 67.990 88.260 68.430 ;
-      RECT 91.740 67.990 94.260 68.430 ;
+      RECT 85.740 72.790 88.260 73.230 ;
       RECT 85.740 84.470 88.260 84.910 ;
       RECT 91.740 84.470 94.260 84.910 ;
-      RECT 97.740 63.190 100.260 65.710 ;
+      RECT 85.740 77.590 88.260 78.030 ;
       RECT 100.260 82.830 100.960 84.470 ;
       RECT 97.740 82.390 100.260 84.910 ;
-      RECT 85.740 63.190 88.260 63.630 ;
-      RECT 85.740 77.590 88.260 78.030 ;
       RECT 91.740 77.590 94.260 78.030 ;
-      RECT 85.740 65.270 88.260 65.710 ;
-      RECT 85.740 72.790 88.260 73.230 ;
       RECT 91.740 72.790 94.260 73.230 ;
-      RECT 91.740 65.270 94.260 65.710 ;
-      RECT 91.740 63.190 94.260 63.630 ;
+      RECT 85.740 70.070 88.260 70.510 ;
+      RECT 91.740 70.070 94.260 70.510 ;
+      RECT 91.740 67.990 94.260 68.430 ;
+      RECT 100.260 68.430 100.960 70.070 ;
       RECT 85.740 79.670 88.260 80.110 ;
       RECT 91.740 79.670 94.260 80.110 ;
+      RECT 97.740 67.990 100.260 70.510 ;
+      RECT 100.260 78.030 100.960 79.670 ;
+      RECT 97.740 77.590 100.260 80.110 ;
+      RECT 85.740 63.190 88.260 63.630 ;
+      RECT 85.740 74.870 88.260 75.310 ;
+      RECT 91.740 63.190 94.260 63.630 ;
       RECT 25.740 65.270 28.260 65.710 ;
       RECT 7.040 63.630 49.740 65.270 ;
       RECT 25.740 82.390 28.260 82.830 ;
@@ -743,76 +745,76 @@ MACRO cdac8
       RECT 7.740 94.070 10.260 94.510 ;
       RECT 13.740 94.070 16.260 94.510 ;
       RECT 19.740 94.070 22.260 94.510 ;
-      RECT 7.740 72.790 10.260 73.230 ;
-      RECT 13.740 72.790 16.260 73.230 ;
-      RECT 19.740 72.790 22.260 73.230 ;
-      RECT 7.740 82.390 10.260 82.830 ;
+      RECT 13.740 82.390 16.260 82.830 ;
       RECT 7.740 74.870 10.260 75.310 ;
       RECT 13.740 74.870 16.260 75.310 ;
       RECT 19.740 74.870 22.260 75.310 ;
-      RECT 13.740 82.390 16.260 82.830 ;
       RECT 19.740 82.390 22.260 82.830 ;
-      RECT 19.740 65.270 22.260 65.710 ;
+      RECT 13.740 65.270 16.260 65.710 ;
       RECT 7.740 84.470 10.260 84.910 ;
+      RECT 13.740 84.470 16.260 84.910 ;
+      RECT 19.740 84.470 22.260 84.910 ;
       RECT 7.740 67.990 10.260 68.430 ;
       RECT 13.740 67.990 16.260 68.430 ;
       RECT 19.740 67.990 22.260 68.430 ;
-      RECT 13.740 84.470 16.260 84.910 ;
+      RECT 19.740 65.270 22.260 65.710 ;
       RECT 7.740 70.070 10.260 70.510 ;
+      RECT 13.740 70.070 16.260 70.510 ;
       RECT 7.740 77.590 10.260 78.030 ;
       RECT 13.740 77.590 16.260 78.030 ;
       RECT 19.740 77.590 22.260 78.030 ;
-      RECT 13.740 70.070 16.260 70.510 ;
+      RECT 19.740 70.070 22.260 70.510 ;
       RECT 7.740 79.670 10.260 80.110 ;
       RECT 13.740 79.670 16.260 80.110 ;
       RECT 19.740 79.670 22.260 80.110 ;
-      RECT 19.740 70.070 22.260 70.510 ;
-      RECT 19.740 84.470 22.260 84.910 ;
+      RECT 7.740 82.390 10.260 82.830 ;
+      RECT 7.740 72.790 10.260 73.230 ;
       RECT 7.740 63.190 10.260 63.630 ;
       RECT 13.740 63.190 16.260 63.630 ;
       RECT 19.740 63.190 22.260 63.630 ;
+      RECT 13.740 72.790 16.260 73.230 ;
+      RECT 19.740 72.790 22.260 73.230 ;
       RECT 7.740 65.270 10.260 65.710 ;
-      RECT 13.740 65.270 16.260 65.710 ;
-      RECT 43.740 63.190 46.260 63.630 ;
-      RECT 31.740 82.390 34.260 82.830 ;
-      RECT 37.740 82.390 40.260 82.830 ;
-      RECT 43.740 82.390 46.260 82.830 ;
       RECT 31.740 72.790 34.260 73.230 ;
       RECT 37.740 72.790 40.260 73.230 ;
       RECT 43.740 72.790 46.260 73.230 ;
-      RECT 52.260 63.630 52.960 65.270 ;
-      RECT 49.740 63.190 52.260 65.710 ;
-      RECT 31.740 65.270 34.260 65.710 ;
       RECT 37.740 65.270 40.260 65.710 ;
+      RECT 43.740 65.270 46.260 65.710 ;
+      RECT 31.740 65.270 34.260 65.710 ;
+      RECT 31.740 84.470 34.260 84.910 ;
       RECT 31.740 74.870 34.260 75.310 ;
       RECT 37.740 74.870 40.260 75.310 ;
       RECT 43.740 74.870 46.260 75.310 ;
-      RECT 31.740 84.470 34.260 84.910 ;
+      RECT 37.740 84.470 40.260 84.910 ;
       RECT 52.260 73.230 52.960 74.870 ;
+      RECT 49.740 72.790 52.260 75.310 ;
       RECT 31.740 67.990 34.260 68.430 ;
       RECT 37.740 67.990 40.260 68.430 ;
       RECT 43.740 67.990 46.260 68.430 ;
-      RECT 49.740 72.790 52.260 75.310 ;
+      RECT 43.740 84.470 46.260 84.910 ;
+      RECT 52.260 63.630 52.960 65.270 ;
       RECT 31.740 77.590 34.260 78.030 ;
       RECT 37.740 77.590 40.260 78.030 ;
       RECT 43.740 77.590 46.260 78.030 ;
-      RECT 37.740 84.470 40.260 84.910 ;
-      RECT 43.740 84.470 46.260 84.910 ;
-      RECT 43.740 65.270 46.260 65.710 ;
+      RECT 52.260 82.830 52.960 84.470 ;
+      RECT 49.740 82.390 52.260 84.910 ;
       RECT 31.740 70.070 34.260 70.510 ;
+      RECT 37.740 70.070 40.260 70.510 ;
       RECT 31.740 79.670 34.260 80.110 ;
       RECT 37.740 79.670 40.260 80.110 ;
       RECT 43.740 79.670 46.260 80.110 ;
-      RECT 37.740 70.070 40.260 70.510 ;
+      RECT 43.740 70.070 46.260 70.510 ;
       RECT 52.260 78.030 52.960 79.670 ;
       RECT 49.740 77.590 52.260 80.110 ;
-      RECT 43.740 70.070 46.260 70.510 ;
-      RECT 52.260 82.830 52.960 84.470 ;
+      RECT 31.740 82.390 34.260 82.830 ;
       RECT 52.260 68.430 52.960 70.070 ;
       RECT 49.740 67.990 52.260 70.510 ;
-      RECT 49.740 82.390 52.260 84.910 ;
+      RECT 37.740 82.390 40.260 82.830 ;
+      RECT 43.740 82.390 46.260 82.830 ;
       RECT 31.740 63.190 34.260 63.630 ;
       RECT 37.740 63.190 40.260 63.630 ;
+      RECT 43.740 63.190 46.260 63.630 ;
+      RECT 49.740 63.190 52.260 65.710 ;
       RECT 25.740 46.070 28.260 46.510 ;
       RECT 7.040 44.430 49.740 46.070 ;
       RECT 25.740 48.790 28.260 49.230 ;
@@ -840,50 +842,48 @@ MACRO cdac8
       RECT 25.740 41.270 28.260 41.710 ;
       RECT 7.040 39.630 49.740 41.270 ;
       RECT 25.740 43.990 28.260 44.430 ;
-      RECT 46.260 54.030 46.960 55.670 ;
-      RECT 43.740 53.590 46.260 56.110 ;
-      RECT 49.740 43.990 52.260 46.510 ;
+      RECT 31.740 48.790 34.260 49.230 ;
       RECT 31.740 58.390 34.260 58.830 ;
       RECT 37.740 58.390 40.260 58.830 ;
       RECT 43.740 58.390 46.260 58.830 ;
-      RECT 37.740 43.990 40.260 44.430 ;
+      RECT 37.740 48.790 40.260 49.230 ;
       RECT 31.740 60.470 34.260 60.910 ;
       RECT 37.740 60.470 40.260 60.910 ;
       RECT 43.740 60.470 46.260 60.910 ;
-      RECT 31.740 48.790 34.260 49.230 ;
+      RECT 43.740 48.790 46.260 49.230 ;
       RECT 52.260 58.830 52.960 60.470 ;
       RECT 49.740 58.390 52.260 60.910 ;
       RECT 50.180 56.110 51.820 58.390 ;
       RECT 49.040 54.030 49.740 55.670 ;
       RECT 52.260 54.030 52.960 55.670 ;
       RECT 49.740 53.590 52.260 56.110 ;
-      RECT 37.740 48.790 40.260 49.230 ;
-      RECT 43.740 48.790 46.260 49.230 ;
-      RECT 31.740 46.070 34.260 46.510 ;
+      RECT 43.740 46.070 46.260 46.510 ;
       RECT 31.740 50.870 34.260 51.310 ;
       RECT 37.740 50.870 40.260 51.310 ;
       RECT 43.740 50.870 46.260 51.310 ;
-      RECT 37.740 46.070 40.260 46.510 ;
+      RECT 31.740 46.070 34.260 46.510 ;
       RECT 52.260 49.230 52.960 50.870 ;
       RECT 49.740 48.790 52.260 51.310 ;
-      RECT 43.740 46.070 46.260 46.510 ;
+      RECT 52.260 44.430 52.960 46.070 ;
       RECT 31.740 53.590 34.260 54.030 ;
       RECT 37.740 53.590 40.260 54.030 ;
-      RECT 43.740 43.990 46.260 44.430 ;
+      RECT 49.740 43.990 52.260 46.510 ;
+      RECT 31.740 55.670 34.260 56.110 ;
+      RECT 37.740 55.670 40.260 56.110 ;
       RECT 31.740 39.190 34.260 39.630 ;
       RECT 37.740 39.190 40.260 39.630 ;
       RECT 43.740 39.190 46.260 39.630 ;
-      RECT 31.740 55.670 34.260 56.110 ;
+      RECT 37.740 46.070 40.260 46.510 ;
       RECT 31.740 41.270 34.260 41.710 ;
       RECT 37.740 41.270 40.260 41.710 ;
       RECT 43.740 41.270 46.260 41.710 ;
-      RECT 37.740 55.670 40.260 56.110 ;
+      RECT 46.260 54.030 46.960 55.670 ;
       RECT 52.260 39.630 52.960 41.270 ;
       RECT 49.740 39.190 52.260 41.710 ;
-      RECT 52.260 44.430 52.960 46.070 ;
+      RECT 43.740 53.590 46.260 56.110 ;
       RECT 31.740 43.990 34.260 44.430 ;
-      RECT 13.740 53.590 16.260 54.030 ;
-      RECT 19.740 53.590 22.260 54.030 ;
+      RECT 37.740 43.990 40.260 44.430 ;
+      RECT 43.740 43.990 46.260 44.430 ;
       RECT 13.740 50.870 16.260 51.310 ;
       RECT 7.740 60.470 10.260 60.910 ;
       RECT 13.740 60.470 16.260 60.910 ;
@@ -912,8 +912,8 @@ MACRO cdac8
       RECT 19.740 43.990 22.260 44.430 ;
       RECT 19.740 58.390 22.260 58.830 ;
       RECT 7.740 53.590 10.260 54.030 ;
-      RECT 13.740 24.790 16.260 25.230 ;
-      RECT 19.740 24.790 22.260 25.230 ;
+      RECT 13.740 53.590 16.260 54.030 ;
+      RECT 19.740 53.590 22.260 54.030 ;
       RECT 7.740 19.990 10.260 20.430 ;
       RECT 7.740 26.870 10.260 27.310 ;
       RECT 13.740 26.870 16.260 27.310 ;
@@ -936,8 +936,8 @@ MACRO cdac8
       RECT 7.740 36.470 10.260 36.910 ;
       RECT 13.740 36.470 16.260 36.910 ;
       RECT 19.740 36.470 22.260 36.910 ;
-      RECT 43.740 19.990 46.260 20.430 ;
-      RECT 52.260 25.230 52.960 26.870 ;
+      RECT 13.740 24.790 16.260 25.230 ;
+      RECT 19.740 24.790 22.260 25.230 ;
       RECT 49.740 24.790 52.260 27.310 ;
       RECT 31.740 19.990 34.260 20.430 ;
       RECT 31.740 36.470 34.260 36.910 ;
@@ -968,6 +968,8 @@ MACRO cdac8
       RECT 31.740 34.390 34.260 34.830 ;
       RECT 37.740 34.390 40.260 34.830 ;
       RECT 43.740 34.390 46.260 34.830 ;
+      RECT 43.740 19.990 46.260 20.430 ;
+      RECT 52.260 25.230 52.960 26.870 ;
       RECT 79.740 36.470 82.260 36.910 ;
       RECT 55.040 34.830 97.740 36.470 ;
       RECT 79.740 53.590 82.260 54.030 ;
@@ -1067,40 +1069,38 @@ MACRO cdac8
       RECT 67.740 58.390 70.260 58.830 ;
       RECT 73.740 58.390 76.260 58.830 ;
       RECT 61.740 55.670 64.260 56.110 ;
-      RECT 61.740 24.790 64.260 25.230 ;
-      RECT 67.740 24.790 70.260 25.230 ;
       RECT 73.740 24.790 76.260 25.230 ;
-      RECT 73.740 31.670 76.260 32.110 ;
+      RECT 61.740 19.990 64.260 20.430 ;
       RECT 55.740 26.870 58.260 27.310 ;
       RECT 61.740 26.870 64.260 27.310 ;
       RECT 67.740 26.870 70.260 27.310 ;
       RECT 73.740 26.870 76.260 27.310 ;
       RECT 67.740 19.990 70.260 20.430 ;
       RECT 73.740 19.990 76.260 20.430 ;
-      RECT 61.740 36.470 64.260 36.910 ;
+      RECT 73.740 36.470 76.260 36.910 ;
       RECT 55.740 22.070 58.260 22.510 ;
       RECT 61.740 22.070 64.260 22.510 ;
       RECT 67.740 22.070 70.260 22.510 ;
       RECT 73.740 22.070 76.260 22.510 ;
-      RECT 67.740 36.470 70.260 36.910 ;
-      RECT 73.740 36.470 76.260 36.910 ;
-      RECT 55.740 36.470 58.260 36.910 ;
-      RECT 55.740 19.990 58.260 20.430 ;
       RECT 55.740 29.590 58.260 30.030 ;
       RECT 61.740 29.590 64.260 30.030 ;
       RECT 67.740 29.590 70.260 30.030 ;
       RECT 73.740 29.590 76.260 30.030 ;
-      RECT 61.740 19.990 64.260 20.430 ;
+      RECT 67.740 36.470 70.260 36.910 ;
       RECT 55.740 31.670 58.260 32.110 ;
       RECT 61.740 31.670 64.260 32.110 ;
       RECT 67.740 31.670 70.260 32.110 ;
+      RECT 73.740 31.670 76.260 32.110 ;
+      RECT 55.740 19.990 58.260 20.430 ;
+      RECT 55.740 24.790 58.260 25.230 ;
+      RECT 61.740 24.790 64.260 25.230 ;
       RECT 55.740 34.390 58.260 34.830 ;
       RECT 61.740 34.390 64.260 34.830 ;
       RECT 67.740 34.390 70.260 34.830 ;
       RECT 73.740 34.390 76.260 34.830 ;
-      RECT 55.740 24.790 58.260 25.230 ;
-      RECT 91.740 31.670 94.260 32.110 ;
-      RECT 100.260 20.430 100.960 22.070 ;
+      RECT 67.740 24.790 70.260 25.230 ;
+      RECT 55.740 36.470 58.260 36.910 ;
+      RECT 61.740 36.470 64.260 36.910 ;
       RECT 100.260 30.030 100.960 31.670 ;
       RECT 97.740 29.590 100.260 32.110 ;
       RECT 97.740 19.990 100.260 22.510 ;
@@ -1123,12 +1123,13 @@ MACRO cdac8
       RECT 97.740 24.790 100.260 27.310 ;
       RECT 85.740 34.390 88.260 34.830 ;
       RECT 91.740 34.390 94.260 34.830 ;
+      RECT 91.740 31.670 94.260 32.110 ;
+      RECT 100.260 20.430 100.960 22.070 ;
     LAYER TopMetal2 ;
       RECT 8.000 19.990 10.000 105.950 ;
       RECT 56.000 53.590 58.000 105.950 ;
-      RECT 50.000 53.590 52.000 107.950 ;
-      RECT 50.000 107.950 100.000 110.450 ;
-      RECT 98.000 19.990 100.000 107.950 ;
+      RECT 50.000 53.590 52.000 110.450 ;
+      RECT 98.000 19.990 100.000 110.450 ;
   END
 END cdac8
 

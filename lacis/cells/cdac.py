@@ -32,7 +32,7 @@ BRIDGE_W = kit.RULES["TM1.a"]
 LINE_W = kit.RULES["TM2.a"]
 TV2 = kit.RULES["TV2.a"]
 STUB = 0.7
-# collectors above the matrix, from its top edge: TOPP on TopMetal1, TOPN on TopMetal2 above it
+# TopMetal1 collectors above the matrix, from its top edge: TOPP, then TOPN above it
 BUS_P = (3.0, 5.5)
 BUS_N = (7.5, 10.0)
 
@@ -148,24 +148,49 @@ def build_record(bits=8, diff=True, placement="cc", dummies=1, side=DEFAULT_SIDE
 
 
 def check_record(rec):
-    """The fields that a cdac record has beyond the common ones."""
+    """The fields and the shape that an array record has beyond the common ones."""
     for key in ("bits", "dummies"):
         if not isinstance(rec.get(key), int) or isinstance(rec.get(key), bool):
             raise LacisError(f"placement record {rec['cell']}: '{key}' is missing or not an integer")
     bits, dummies = rec["bits"], rec["dummies"]
     check_options(bits, True, rec.get("placement"), dummies)
+    name = rec["cell"]
+    rows, cols = matrix_shape(bits)
+    if (rec["rows"], rec["cols"]) != (rows + 2 * dummies, cols + 2 * dummies):
+        raise LacisError(f"placement record {name}: {rec['rows']} x {rec['cols']} sites, but {bits} bits with "
+                         f"{dummies} dummy rings need {rows + 2 * dummies} x {cols + 2 * dummies}")
+    if rec["ports"] != ports(bits, dummies):
+        raise LacisError(f"placement record {name}: ports are not {' '.join(ports(bits, dummies))}")
+    if len(rec["units"]) != rec["rows"] * rec["cols"]:
+        raise LacisError(f"placement record {name}: {len(rec['units'])} units on {rec['rows'] * rec['cols']} sites")
+    counts = {}
     for unit in rec["units"]:
+        where = f"placement record {name}: unit ({unit['row']}, {unit['col']})"
+        ring = min(unit["row"], unit["col"], rec["rows"] - 1 - unit["row"], rec["cols"] - 1 - unit["col"]) < dummies
+        if ring != (unit["role"] == "dummy"):
+            raise LacisError(f"{where} is {unit['role']}, but the site is {'in' if ring else 'inside'} "
+                             f"the dummy rings")
         if unit["role"] != "active":
             continue
         part, bit = unit.get("side"), unit.get("bit")
-        where = f"placement record {rec['cell']}: unit ({unit['row']}, {unit['col']})"
         if part not in SIDES:
             raise LacisError(f"{where} has side {part!r}, not P or N")
         if not isinstance(bit, int) or isinstance(bit, bool) or not 0 <= bit < bits:
             raise LacisError(f"{where} has bit {bit!r}, outside 0 to {bits - 1}")
         if unit["top"] != TOP[part] or unit["bot"] != bottom_net(part, bit):
-            raise LacisError(f"placement record {rec['cell']}: unit ({unit['row']}, {unit['col']}) "
-                             f"is wired to {unit['top']}/{unit['bot']}, not to side {part} bit {bit}")
+            raise LacisError(f"{where} is wired to {unit['top']}/{unit['bot']}, not to side {part} bit {bit}")
+        counts[(part, bit)] = counts.get((part, bit), 0) + 1
+    for bit in range(bits):
+        want = 2 ** (bit - 1) if bit else 1
+        for part in SIDES:
+            if counts.get((part, bit), 0) != want:
+                raise LacisError(f"placement record {name}: side {part} bit {bit} has "
+                                 f"{counts.get((part, bit), 0)} units, not {want}")
+
+
+def is_array(rec):
+    """Array records carry a bit count; a cdac cell without one is a broken array record."""
+    return "bits" in rec or rec["cell"].startswith("cdac")
 
 
 def weight_map(rec):
@@ -187,9 +212,7 @@ def weight_map(rec):
     for bit in range(rec["bits"] - 1, -1, -1):
         both = []
         for part in SIDES:
-            places = groups.get((bit, part), [])
-            if not places:
-                raise LacisError(f"placement record {rec['cell']}: bit {bit} has no units on side {part}")
+            places = groups[(bit, part)]
             both += places
             entries.append({"bit": bit, "side": part, "net": bottom_net(part, bit), "count": len(places),
                             "centroid_um": centroid(places), "positions": [list(p) for p in places]})
@@ -325,7 +348,6 @@ def top_plates(drawing, rec, site, active):
 
     # spines with TopVia2 onto their own side's units
     height = rec["rows"] * site.pitch_y
-    start = site.centre(min(row for row, _ in active), 0)[1] - pad
     lines = {}
     for col, net in sorted(spines(rec).items()):
         x = site.centre(0, col)[0]
@@ -341,38 +363,37 @@ def top_plates(drawing, rec, site, active):
         drawing.rect("TopMetal2", x - LINE_W / 2, low, x + LINE_W / 2, height + end)
         lines[col] = (net, x)
 
-    # collectors
+    # collectors on TopMetal1, TOPN above TOPP, where the TOPN spines cross over the TOPP collector
     p_x = sorted(x for net, x in lines.values() if net == TOP["P"])
     n_x = sorted(x for net, x in lines.values() if net == TOP["N"])
     if not p_x or not n_x:
         raise LacisError("a side of the array has no TopMetal2 spine")
-    drawing.rect("TopMetal1", p_x[0] - LINE_W / 2, height + BUS_P[0], p_x[-1] + LINE_W / 2, height + BUS_P[1])
-    for x in p_x:
-        y = height + sum(BUS_P) / 2
-        drawing.rect("TopVia2", x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2)
-    drawing.rect("TopMetal2", n_x[0] - LINE_W / 2, height + BUS_N[0], n_x[-1] + LINE_W / 2, height + BUS_N[1])
+    for xs, band in ((p_x, BUS_P), (n_x, BUS_N)):
+        drawing.rect("TopMetal1", xs[0] - LINE_W / 2, height + band[0], xs[-1] + LINE_W / 2, height + band[1])
+        y = height + sum(band) / 2
+        for x in xs:
+            drawing.rect("TopVia2", x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2)
     _connected(links, {net: [net] + [key for key, unit in active.items() if unit["top"] == net]
                        for net in TOP.values()})
 
-    # pins on TopMetal1 at the top edge, three columns either side of the middle where the collectors allow
+    # pins at the top edge, near the middle: TOPN on its collector, TOPP on a lead up past it
     top_edge = height + BUS_N[1]
     middle = rec["cols"] * site.pitch_x / 2
-    p_stub = _nearest(p_x[0], p_x[-1], middle - 2.5 * site.pitch_x, site.pitch_x, avoid=None)
-    n_stub = _nearest(n_x[0], n_x[-1], middle + 2.5 * site.pitch_x, site.pitch_x, avoid=p_stub)
-    drawing.rect("TopMetal1", p_stub - LINE_W / 2, height + BUS_P[0], p_stub + LINE_W / 2, top_edge)
-    drawing.rect("TopMetal1", n_stub - LINE_W / 2, height + BUS_N[0], n_stub + LINE_W / 2, top_edge)
-    y = height + sum(BUS_N) / 2
-    drawing.rect("TopVia2", n_stub - TV2 / 2, y - TV2 / 2, n_stub + TV2 / 2, y + TV2 / 2)
-    drawing.pin("TopMetal1", TOP["P"], p_stub - LINE_W / 2, top_edge - 1.0, p_stub + LINE_W / 2, top_edge)
-    drawing.pin("TopMetal1", TOP["N"], n_stub - LINE_W / 2, top_edge - 1.0, n_stub + LINE_W / 2, top_edge)
+    n_left, n_right = n_x[0] - LINE_W / 2, n_x[-1] + LINE_W / 2
+    space = kit.RULES["TM1.b"]
+    n_pin = _nearest(n_x[0], n_x[-1], middle + 2.5 * site.pitch_x, site.pitch_x, lambda x: True)
+    p_lead = _nearest(p_x[0], p_x[-1], middle - 2.5 * site.pitch_x, site.pitch_x,
+                      lambda x: x + LINE_W / 2 + space <= n_left or x - LINE_W / 2 - space >= n_right)
+    drawing.rect("TopMetal1", p_lead - LINE_W / 2, height + BUS_P[0], p_lead + LINE_W / 2, top_edge)
+    drawing.pin("TopMetal1", TOP["P"], p_lead - LINE_W / 2, top_edge - 1.0, p_lead + LINE_W / 2, top_edge)
+    drawing.pin("TopMetal1", TOP["N"], n_pin - LINE_W / 2, top_edge - 1.0, n_pin + LINE_W / 2, top_edge)
     return top_edge
 
 
-def _nearest(low, high, target, pitch, avoid):
-    """The column centre between low and high nearest to target, keeping a pitch from avoid."""
+def _nearest(low, high, target, pitch, allowed):
+    """The column centre between low and high nearest to target, among those allowed."""
     places = [low + i * pitch for i in range(int(round((high - low) / pitch)) + 1)]
-    if avoid is not None:
-        places = [x for x in places if abs(x - avoid) > pitch / 2]
+    places = [x for x in places if allowed(x)]
     if not places:
         raise LacisError("no room for the top-plate pins")
     return min(places, key=lambda x: (abs(x - target), x))

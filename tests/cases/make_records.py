@@ -43,6 +43,17 @@ def main():
     variant(small, "cdac_record_wired_across.json", lambda r: r["units"][active[0]].update(top="TOPP" if r["units"][active[0]]["top"] == "TOPN" else "TOPN"))
     variant(small, "cdac_record_no_bits.json", lambda r: r.pop("bits"))
     variant(small, "cdac_record_bad_placement.json", lambda r: r.update(placement="spiral"))
+    variant(small, "cdac_record_bit_negative.json", lambda r: r["units"][active[0]].update(bit=-1))
+    variant(small, "cdac_record_side_q.json", lambda r: r["units"][active[0]].update(side="Q"))
+    variant(small, "cdac_record_no_dummies.json", lambda r: r.pop("dummies"))
+    variant(small, "cdac_record_ring_count.json", lambda r: r.update(dummies=0))
+    variant(small, "cdac_record_ring_unit_active.json",
+            lambda r: r["units"][0].update(role="active", side="P", bit=1, top="TOPP", bot="BP1"))
+
+    def short(r):
+        unit = next(u for u in r["units"] if u.get("side") == "P" and u.get("bit") == 1)
+        unit.update(bit=0, bot="BP0")
+    variant(small, "cdac_record_bit_short.json", short)
 
     # cut off half way
     text = open(os.path.join(HERE, "record_good.json")).read()

@@ -1,6 +1,6 @@
 # lacis
 
-lacis draws layout primitives and compiles capacitor arrays for 3.3 V charge-redistribution converters on IHP SG13G2. Every layout comes from a generator in Python, every schematic netlist from the same placement record as its layout, and every cell is signed off by the machine's `signoff` command in CI.
+lacis draws layout primitives and compiles capacitor arrays for 3.3 V charge-redistribution converters on IHP SG13G2. Every layout comes from a generator in Python, every schematic netlist from the same placement record as its layout, and every cell is checked by the machine's `signoff` command in CI.
 
 Its first block is `sar8`, the analog core of an 8-bit differential top-plate-sampled SAR ADC at 1 MS/s: a common-centroid cmim DAC, 3.3 V bottom-plate drivers, sampling switches and a StrongARM comparator, with a linearity engine built on "Analysis of Nonideal Behaviors Based on INL/DNL Plots for SAR ADCs" (Huang, Ting and Chang) and a diagnosis step that names the dominant error from a DNL record.
 
@@ -13,7 +13,7 @@ Its first block is `sar8`, the analog core of an 8-bit differential top-plate-sa
 | `cdac8` | compiled by `lacis tile cdac`, clean in DRC, LVS, PEX and LEF; its missing-unit fault fails LVS | [doc/cdac8.rst](doc/cdac8.rst); the dnl and inl rows wait for the weights bench |
 | `driver`, `comparator`, `sar8` | not drawn yet | on the pending list |
 
-Every open item is a row of `signoff/pending`, which CI prints. The design review of the plan and its follow-up cases are tabled in [doc/design_review.rst](doc/design_review.rst).
+Every open item is in `signoff/pending`, which CI prints: a row for each figure and check that fails, and a comment line for each cell that is not drawn yet (such cells are listed without a layout, so that the checks note them). The design review of the plan and its follow-up cases are tabled in [doc/design_review.rst](doc/design_review.rst).
 
 ## Set-up
 
@@ -63,17 +63,19 @@ A bad input (an unknown cell, a unit side under the kit's minimum, bits outside 
 
 ## Compiler speed
 
-`make bench` runs `tools/bench_tile.py`, which times five runs of `lacis tile cdac` at each size, each a fresh process in a fresh folder, and prints the median. On 2026-12-24, on one core of the development machine (`taskset -c 0 python3 tools/bench_tile.py 8 10 12`):
+`make bench` runs `tools/bench_tile.py`, which times `lacis tile cdac` at each size in two ways, after one warm-up run: the whole command, each run a fresh process in a fresh folder, and the compiler alone (record, netlist, GDS, LEF and maps) called in one process. On 2026-12-24, on one core of the development machine (`taskset -c 0 python3 tools/bench_tile.py 8 10 12`, nine runs each):
 
-| Bits | Units with dummies | Median (s) | Range (s) |
-|---|---|---|---|
-| 8 | 324 | 0.73 | 0.62 to 0.80 |
-| 10 | 1,156 | 0.67 | 0.62 to 0.74 |
-| 12 | 4,356 | 0.98 | 0.97 to 1.24 |
+| Bits | Units with dummies | Command, median (s) | Range (s) | Compiler alone, median (s) |
+|---|---|---|---|---|
+| 8 | 324 | 0.52 | 0.48 to 0.74 | 0.07 |
+| 10 | 1,156 | 0.59 | 0.56 to 0.76 | 0.13 |
+| 12 | 4,356 | 1.48 | 0.94 to 1.59 | 0.59 |
 
-Most of that time is the start of Python and the kit's PCell library. The target for 8 bits is under 5 s. This is a benchmark and not a test, so CI does not time it.
+Most of the command's time is the start of Python and of the kit's PCell library, and the spread between runs is as large as the difference between 8 and 10 bits. The target for 8 bits is under 5 s. This is a benchmark and not a test, so CI does not time it.
 
-Magic's extraction of `cdac8` (`signoff extract signoff/sar8.toml cdac8`, 324 cmim, parasitics "c") took 1.5 s of wall time on the same day. The whole `signoff run signoff/sar8.toml`, with the missing-unit fault, took 12.9 s.
+Magic's extraction of `cdac8` (`signoff extract signoff/sar8.toml cdac8`, 324 cmim, parasitics "c") took 1.5 s of wall time on the same day. The whole `signoff run signoff/sar8.toml`, with the missing-unit fault, took 11.7 s.
+
+`make arrays` compiles other sizes (2, 3, 4 with no dummy ring, 5, 6 with two rings, and 10 bits) and runs drc, lvs and lef of `signoff/arrays.toml` on them, outside CI. All passed on 2026-12-24.
 
 ## Repository
 
@@ -82,7 +84,7 @@ Magic's extraction of `cdac8` (`signoff extract signoff/sar8.toml cdac8`, 324 cm
 | `lacis/` | the package and its command |
 | `lacis/cells/` | one generator a cell |
 | `benches/` | ngspice decks |
-| `signoff/` | `prims.toml`, `sar8.toml`, the locked limits, `pending` |
+| `signoff/` | `prims.toml`, `sar8.toml`, the locked limits, `pending`, and `arrays.toml` for `make arrays` |
 | `views/` | committed LEF and schematic netlists, which `signoff` compares with the ones just built |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/faults/` for planted-fault patches |
 | `doc/` | cell notes and the design review |
