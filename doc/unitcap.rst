@@ -1,7 +1,7 @@
 unitcap
 =======
 
-``unitcap`` is one active cmim unit inside one ring of eight dummy units, on the same site as a unit of the ``cdac8`` matrix (pitch, plate margins and dummy neighbours), so the ``unit_cap`` row measures the unit that the array uses. Its wiring is simpler than an array unit's. In ``cdac8`` each unit also carries TopMetal1 bridges or stubs over its plate margin on both sides, which add about 0.43 fF from bottom to top plate in the extracted array (see ``doc/cdac8.rst``). ``unitcap`` does not draw them yet.
+``unitcap`` is one active cmim unit inside one ring of eight dummy units, on the same site as a unit of the ``cdac8`` matrix (pitch, plate margins and dummy neighbours), so the ``unit_cap`` row measures the unit that the array uses. Its wiring is simpler than an array unit's. In ``cdac8`` each unit also carries TopMetal1 bridges or stubs over its plate margin on both sides, which add about 0.43 fF from bottom to top plate in the array extracted by ``signoff run signoff/sar8.toml`` on 2026-12-24 (see ``doc/cdac8.rst``). ``unitcap`` does not draw them yet.
 
 Each unit is the kit's ``cmim`` PCell (library SG13_dev) with our own TopMetal1 pad over its top plate. The PCell draws TopMetal1 only 1.26 um wide on a 2 x 2 um MIM, under TM1.a (1.64 um), so the generator draws a pad inset 0.04 um from the MIM edge on every unit. The dummies are joined into a ring on Metal5 (bottom plates) and TopMetal1 (top plates), tied together by TopVia1 pairs in the horizontal bridges, and brought out as ``VSS``. The active bottom plate leaves through a Via4 in its plate margin on a 0.3 um Metal4 track in the left channel. The active top plate cannot cross the dummy ring on TopMetal1, so it goes up through a TopVia2 to a 2 um TopMetal2 lead.
 

@@ -62,6 +62,14 @@ class Site:
         return self._box(row, col, self.pad / 2)
 
 
+def site_of(rec):
+    """The unit site of a placement record, which must have been drawn on this lacis's grid."""
+    site = Site(rec["unit"]["w"])
+    if abs(site.pitch_x - rec["pitch"]["x"]) > 1e-6 or abs(site.pitch_y - rec["pitch"]["y"]) > 1e-6:
+        raise LacisError("placement record pitch does not match the unit site of this lacis")
+    return site
+
+
 def box(x1, y1, x2, y2):
     return db.Box(round(x1 / DBU), round(y1 / DBU), round(x2 / DBU), round(y2 / DBU))
 
@@ -81,6 +89,10 @@ class Drawing:
 
     def rect(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layers[layer]).insert(box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        """A via or any square of the given size centred on (x, y)."""
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def pin(self, layer, name, x1, y1, x2, y2):
         shape = box(x1, y1, x2, y2)

@@ -203,3 +203,15 @@ def test_all_spines_join_every_unit(tmp_path):
     rec = cdac.build_record(bits=4)
     cdac.draw(rec, str(tmp_path / "cdac4.gds"))
     assert sorted(cdac.spines(rec).values()) == ["TOPN", "TOPN", "TOPP", "TOPP"]
+
+
+@pytest.mark.parametrize("target, expected", [(14.0, 12.0), (16.0, 18.0), (15.0, 12.0)])
+def test_pin_column_nearest_the_target(target, expected):
+    # nearer to the lower or the upper column in turn; a tie goes to the lower one
+    assert cdac._nearest(6.0, 24.0, target, 6.0, lambda x: True) == expected
+
+
+def test_pin_column_skips_what_is_not_allowed():
+    assert cdac._nearest(6.0, 24.0, 12.0, 6.0, lambda x: x != 12.0) == 6.0
+    with pytest.raises(LacisError, match="no room for the top-plate pins"):
+        cdac._nearest(6.0, 24.0, 12.0, 6.0, lambda x: False)

@@ -5,7 +5,7 @@ import os
 
 from .. import kit, lef, netlist, record
 from ..errors import LacisError
-from ..mimgrid import Drawing, Site, bridge, ring_pairs
+from ..mimgrid import Drawing, Site, bridge, ring_pairs, site_of
 
 PLACEMENTS = ("cc",)
 MIN_BITS, MAX_BITS = 2, 12
@@ -103,17 +103,18 @@ def active_sites(bits):
     return sites
 
 
-def check_options(bits, diff, placement, dummies):
+def check_options(bits, diff, placement, dummies, flag="--"):
+    """The compiler's options; flag is "--" for the command line and "" for a record's fields."""
     if not diff:
         raise LacisError("lacis tile cdac builds differential arrays only; pass --diff")
     if not MIN_BITS <= bits <= MAX_BITS:
-        raise LacisError(f"--bits {bits} is outside {MIN_BITS} to {MAX_BITS}")
+        raise LacisError(f"{flag}bits {bits} is outside {MIN_BITS} to {MAX_BITS}")
     if placement not in PLACEMENTS:
         raise LacisError(f"unknown placement '{placement}'; lacis places {', '.join(PLACEMENTS)} (common centroid)")
     if dummies < 0:
-        raise LacisError(f"--dummies {dummies} is negative; give the number of dummy rings, 0 or more")
+        raise LacisError(f"{flag}dummies {dummies} is negative; give the number of dummy rings, 0 or more")
     if dummies > MAX_DUMMIES:
-        raise LacisError(f"--dummies {dummies} is more than the {MAX_DUMMIES} rings that lacis draws")
+        raise LacisError(f"{flag}dummies {dummies} is more than the {MAX_DUMMIES} rings that lacis draws")
 
 
 def build_record(bits=8, diff=True, placement="cc", dummies=1, side=DEFAULT_SIDE, kit_name=kit.DEFAULT_KIT):
@@ -153,8 +154,11 @@ def check_record(rec):
         if not isinstance(rec.get(key), int) or isinstance(rec.get(key), bool):
             raise LacisError(f"placement record {rec['cell']}: '{key}' is missing or not an integer")
     bits, dummies = rec["bits"], rec["dummies"]
-    check_options(bits, True, rec.get("placement"), dummies)
     name = rec["cell"]
+    try:
+        check_options(bits, True, rec.get("placement"), dummies, flag="")
+    except LacisError as err:
+        raise LacisError(f"placement record {name}: {err}") from None
     rows, cols = matrix_shape(bits)
     if (rec["rows"], rec["cols"]) != (rows + 2 * dummies, cols + 2 * dummies):
         raise LacisError(f"placement record {name}: {rec['rows']} x {rec['cols']} sites, but {bits} bits with "
@@ -356,7 +360,7 @@ def top_plates(drawing, rec, site, active):
             continue
         for row in hits:
             y = site.centre(row, col)[1]
-            drawing.rect("TopVia2", x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2)
+            drawing.square("TopVia2", x, y, TV2)
             links.append(((row, col), net))
         low = site.centre(min(hits), col)[1] - pad
         end = BUS_P[1] if net == TOP["P"] else BUS_N[1]
@@ -372,7 +376,7 @@ def top_plates(drawing, rec, site, active):
         drawing.rect("TopMetal1", xs[0] - LINE_W / 2, height + band[0], xs[-1] + LINE_W / 2, height + band[1])
         y = height + sum(band) / 2
         for x in xs:
-            drawing.rect("TopVia2", x - TV2 / 2, y - TV2 / 2, x + TV2 / 2, y + TV2 / 2)
+            drawing.square("TopVia2", x, y, TV2)
     _connected(links, {net: [net] + [key for key, unit in active.items() if unit["top"] == net]
                        for net in TOP.values()})
 
@@ -401,10 +405,7 @@ def _nearest(low, high, target, pitch, allowed):
 
 def draw(rec, gds_path):
     check_record(rec)
-    side = rec["unit"]["w"]
-    site = Site(side)
-    if abs(site.pitch_x - rec["pitch"]["x"]) > 1e-6 or abs(site.pitch_y - rec["pitch"]["y"]) > 1e-6:
-        raise LacisError("placement record pitch does not match the unit site of this lacis")
+    site = site_of(rec)
     rows, cols, dummies = rec["rows"], rec["cols"], rec["dummies"]
     units = record.sites(rec)
     drawing = Drawing(rec["cell"], rec["kit"])
@@ -427,7 +428,7 @@ def draw(rec, gds_path):
         x0, y0 = site.centre(row, col)
         x = x0 + k * TRACK_PITCH
         y = y0 - VIA_DROP
-        drawing.rect("Via4", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        drawing.square("Via4", x, y, VIA)
         if abs(k) > under:
             edge = x0 + (1 if k > 0 else -1) * (site.plate / 2 - 0.1)
             reach = x + (1 if k > 0 else -1) * (VIA / 2 + ENDCAP)
@@ -448,7 +449,7 @@ def draw(rec, gds_path):
         y = bus_y[net]
         low = bottom if pin_track[net] == x else y - VIA / 2 - ENDCAP
         drawing.rect("Metal4", x - TRACK_W / 2, low, x + TRACK_W / 2, top + VIA / 2 + ENDCAP)
-        drawing.rect("Via3", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        drawing.square("Via3", x, y, VIA)
     for net, x in pin_track.items():
         drawing.pin("Metal4", net, x - TRACK_W / 2, bottom, x + TRACK_W / 2, bottom + 0.5)
 

@@ -3,8 +3,7 @@
 import os
 
 from .. import kit, lef, record
-from ..errors import LacisError
-from ..mimgrid import TM2_STUB_W, TRACK_W, Drawing, Site, bridge, ring_pairs
+from ..mimgrid import TM2_STUB_W, TRACK_W, Drawing, Site, bridge, ring_pairs, site_of
 
 NAME = "unitcap"
 DEFAULT_SIDE = 2.6
@@ -35,10 +34,7 @@ def build_record(side=DEFAULT_SIDE, kit_name=kit.DEFAULT_KIT):
 
 
 def draw(rec, gds_path):
-    side = rec["unit"]["w"]
-    site = Site(side)
-    if abs(site.pitch_x - rec["pitch"]["x"]) > 1e-6 or abs(site.pitch_y - rec["pitch"]["y"]) > 1e-6:
-        raise LacisError("placement record pitch does not match the unit site of this lacis")
+    site = site_of(rec)
     drawing = Drawing(NAME, rec["kit"])
     for unit in record.sites(rec):
         drawing.unit(site, unit["row"], unit["col"])
@@ -60,9 +56,8 @@ def draw(rec, gds_path):
     # top plate: TopVia2 at the centre, TopMetal2 up over the dummy to the edge
     x, y = site.centre(row, col)
     height = rec["rows"] * site.pitch_y
-    via = 0.45
     stub = TM2_STUB_W / 2
-    drawing.rect("TopVia2", x - via, y - via, x + via, y + via)
+    drawing.square("TopVia2", x, y, kit.RULES["TV2.a"])
     drawing.rect("TopMetal2", x - stub, y - stub, x + stub, height)
     drawing.pin("TopMetal2", "TOP", x - stub, height - 2.0, x + stub, height)
 

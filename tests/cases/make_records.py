@@ -46,6 +46,7 @@ def main():
     variant(small, "cdac_record_bit_negative.json", lambda r: r["units"][active[0]].update(bit=-1))
     variant(small, "cdac_record_side_q.json", lambda r: r["units"][active[0]].update(side="Q"))
     variant(small, "cdac_record_no_dummies.json", lambda r: r.pop("dummies"))
+    variant(small, "cdac_record_bits_13.json", lambda r: r.update(bits=13))
     variant(small, "cdac_record_ring_count.json", lambda r: r.update(dummies=0))
     variant(small, "cdac_record_ring_unit_active.json",
             lambda r: r["units"][0].update(role="active", side="P", bit=1, top="TOPP", bot="BP1"))
