@@ -3,10 +3,12 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 LACIS = $(PYTHON) -m lacis
-PRIMS = unitcap
+PRIMS = unitcap pair mirror switch ring
+GUARDED = pair mirror switch ring
+CELLS = $(PRIMS) $(ARRAYS)
 ARRAYS = cdac8
 
-.PHONY: all gds lvs pex test bench arrays signoff clean
+.PHONY: all gds checks lvs pex test bench arrays signoff clean
 
 all: gds
 
@@ -15,11 +17,29 @@ gds: $(foreach cell,$(PRIMS) $(ARRAYS),build/$(cell)/$(cell).gds build/$(cell)/$
 build/unitcap/unitcap.gds: lacis/*.py lacis/cells/unitcap.py
 	$(LACIS) prim unitcap --out build/unitcap
 
+build/pair/pair.gds: lacis/*.py lacis/cells/pair.py
+	$(LACIS) prim pair --out build/pair
+
+build/mirror/mirror.gds: lacis/*.py lacis/cells/pair.py lacis/cells/mirror.py
+	$(LACIS) prim mirror --out build/mirror
+
+build/switch/switch.gds: lacis/*.py lacis/cells/pair.py lacis/cells/switch.py
+	$(LACIS) prim switch --out build/switch
+
+# the ring cell is a ptap ring around the default pair
+build/ring/ring.gds: build/pair/pair.gds lacis/cells/ring.py
+	$(LACIS) prim ring --kind ptap --around build/pair/pair.gds --out build/ring
+
 build/cdac8/cdac8.gds: lacis/*.py lacis/cells/cdac.py
 	$(LACIS) tile cdac --bits 8 --diff --placement cc --dummies 1 --out build/cdac8
 
 build/%.spice: build/%.gds
 	$(LACIS) net $(dir $@)
+
+# our own checks: guard rings closed, LU.b and wide-metal spacing
+checks: gds
+	for cell in $(GUARDED); do $(LACIS) check ring build/$$cell/$$cell.gds || exit 1; done
+	for cell in $(CELLS); do $(LACIS) check rules build/$$cell/$$cell.gds || exit 1; done
 
 lvs: gds
 	signoff run signoff/prims.toml --only lvs
@@ -31,7 +51,7 @@ pex: gds
 	signoff run signoff/sar8.toml --only pex
 	signoff extract signoff/sar8.toml $(ARRAYS)
 
-test: gds
+test: checks
 	$(PYTHON) -m pytest -q
 
 bench:

@@ -9,7 +9,22 @@ import tempfile
 from . import kit, netlist
 from .errors import LacisError
 
-PRIMITIVES = ("unitcap",)
+PRIMITIVES = ("unitcap", "pair", "mirror", "switch", "ring")
+
+# options of lacis prim, and the cells that take each
+PRIM_OPTIONS = {
+    "side": ("unitcap",),
+    "dev": ("pair", "mirror"),
+    "fingers": ("pair", "mirror", "switch"),
+    "out_fingers": ("mirror",),
+    "style": ("pair",),
+    "dummies": ("pair", "mirror"),
+    "w": ("pair", "mirror"),
+    "l": ("pair", "mirror"),
+    "kind": ("ring",),
+    "around": ("ring",),
+    "net": ("ring",),
+}
 
 
 def _stage(out_dir, write):
@@ -28,12 +43,31 @@ def _stage(out_dir, write):
 def _prim(args):
     if args.cell not in PRIMITIVES:
         raise LacisError(f"unknown cell '{args.cell}'; lacis draws {', '.join(PRIMITIVES)}")
-    from .cells import unitcap
-
+    given = {key: getattr(args, key) for key in PRIM_OPTIONS if getattr(args, key) is not None}
+    for key in given:
+        if args.cell not in PRIM_OPTIONS[key]:
+            raise LacisError(f"--{key.replace('_', '-')} does not apply to {args.cell}")
     out = args.out or os.path.join("build", args.cell)
-    _stage(out, lambda folder: unitcap.generate(folder, args.side, args.kit))
-    print(f"{args.cell}: {os.path.join(out, args.cell)}.gds, .lef and placement.json written")
+    if args.cell == "unitcap":
+        from .cells import unitcap as module
+        given.setdefault("side", unitcap_default())
+        write = lambda folder: module.generate(folder, given["side"], args.kit)
+    else:
+        module = __import__(f"lacis.cells.{args.cell}", fromlist=["generate"])
+        keywords = {{"w": "width", "l": "length"}.get(key, key): value for key, value in given.items()}
+        if args.cell == "ring" and "around" not in keywords:
+            raise LacisError("lacis prim ring needs --around CELL.gds")
+        write = lambda folder: module.generate(folder, kit_name=args.kit, **keywords)
+    rec = _stage(out, write)
+    written = sorted(os.listdir(out))
+    print(f"{rec['cell']}: {', '.join(name for name in written if name.startswith(rec['cell']) or name == 'placement.json')} "
+          f"written to {out}")
     return 0
+
+
+def unitcap_default():
+    from .cells import unitcap
+    return unitcap.DEFAULT_SIDE
 
 
 def _tile(args):
@@ -45,6 +79,14 @@ def _tile(args):
                                                    args.dummies, args.side, args.kit))
     print(f"{rec['cell']}: placement.json, {rec['cell']}.spice, .gds, .lef, weightmap.json and map.txt written to {out}")
     return 0
+
+
+def _check(args):
+    if args.what == "ring":
+        from .checks import ring as check
+    else:
+        from .checks import rules as check
+    return check.run(args.gds, args.cell)
 
 
 def _net(args):
@@ -65,7 +107,18 @@ def parser():
 
     prim = verbs.add_parser("prim", help="draw a primitive cell")
     prim.add_argument("cell", help="cell to draw: " + ", ".join(PRIMITIVES))
-    prim.add_argument("--side", type=float, default=2.6, help="unit capacitor side in um (default 2.6)")
+    prim.add_argument("--side", type=float, help="unitcap: unit capacitor side in um (default 2.6)")
+    prim.add_argument("--dev", help="pair, mirror: hv_nmos or hv_pmos")
+    prim.add_argument("--fingers", type=int, help="pair: fingers of each device; mirror: of the diode device; "
+                      "switch: of each main device")
+    prim.add_argument("--out-fingers", type=int, help="mirror: fingers of the output device")
+    prim.add_argument("--style", help="pair: abba or abab")
+    prim.add_argument("--dummies", type=int, help="pair, mirror: dummy fingers at each end")
+    prim.add_argument("--w", type=float, help="pair, mirror: finger width in um")
+    prim.add_argument("--l", type=float, help="pair, mirror: gate length in um")
+    prim.add_argument("--kind", help="ring: ptap or ntap")
+    prim.add_argument("--around", help="ring: the GDS of the cell to surround")
+    prim.add_argument("--net", help="ring: name of the ring's tie (default VSS for ptap, VDD for ntap)")
     prim.add_argument("--kit", default=kit.DEFAULT_KIT, help="process kit (default ihp-sg13g2)")
     prim.add_argument("--out", help="output folder (default build/CELL)")
     prim.set_defaults(run=_prim)
@@ -80,6 +133,13 @@ def parser():
     tile.add_argument("--kit", default=kit.DEFAULT_KIT, help="process kit (default ihp-sg13g2)")
     tile.add_argument("--out", help="output folder (default build/cdacBITS)")
     tile.set_defaults(run=_tile)
+
+    check = verbs.add_parser("check", help="our own checks on a drawn cell")
+    check.add_argument("what", choices=["ring", "rules"],
+                       help="ring: every ptap and ntap ring is closed; rules: LU.b and wide-metal spacing")
+    check.add_argument("gds", help="the cell's GDS")
+    check.add_argument("--cell", help="cell to check (default: the file's only top cell)")
+    check.set_defaults(run=_check)
 
     net = verbs.add_parser("net", help="write a schematic netlist from a placement record")
     net.add_argument("record", help="placement.json, or the build folder that holds it")

@@ -10,8 +10,17 @@ DEFAULT_KIT = "ihp-sg13g2"
 
 # GDS layer, datatype
 LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
     "Metal1": (8, 0),
+    "Via1": (19, 0),
     "Metal2": (10, 0),
+    "Via2": (29, 0),
     "Metal3": (30, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),

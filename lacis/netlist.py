@@ -28,16 +28,35 @@ def subckt(rec):
     return lines
 
 
+def devices_subckt(rec):
+    """A transistor cell as a SPICE subcircuit: one kit device instance for each device of the record."""
+    lines = [f".subckt {rec['cell']} {' '.join(rec['ports'])}"]
+    nets = set(rec["ports"])
+    for device in rec["devices"]:
+        terminals = [device[t] for t in record.TERMINALS]
+        inner = [net for net in terminals if net not in nets]
+        if inner:
+            raise LacisError(f"device record {rec['cell']}: device {device['name']} uses net '{inner[0]}', "
+                             f"which is not a port")
+        lines.append(f"X{device['name']} {' '.join(terminals)} {device['model']} "
+                     f"w={_um(device['w'])} l={_um(device['l'])} ng={device['ng']}")
+    lines.append(f".ends {rec['cell']}")
+    return lines
+
+
 def write(path, out=None):
     """Read the record at path and write CELL.spice beside it (or to out)."""
     path = record.locate(path)
-    rec = record.read(path)
+    rec = record.read_any(path)
     kit.check_kit(rec["kit"])
-    from .cells import cdac
+    if rec["format"] == record.DEVICES_FORMAT:
+        lines = devices_subckt(rec)
+    else:
+        from .cells import cdac
 
-    if cdac.is_array(rec):
-        cdac.check_record(rec)
-    lines = subckt(rec)
+        if cdac.is_array(rec):
+            cdac.check_record(rec)
+        lines = subckt(rec)
     folder = os.path.dirname(path)
     out = out or os.path.join(folder, f"{rec['cell']}.spice")
     text = [f"* {rec['cell']}: schematic netlist written by lacis from its placement record", *lines, ""]

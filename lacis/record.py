@@ -92,3 +92,59 @@ def read(path):
 def sites(record):
     """Units sorted by row, then column."""
     return sorted(record["units"], key=lambda u: (u["row"], u["col"]))
+
+
+# transistor cells: the device list that the schematic netlist is written from
+DEVICES_FORMAT = "lacis-devices-1"
+TERMINALS = ("d", "g", "s", "b")
+
+
+def read_any(path):
+    """Read a placement record or a device record."""
+    path = locate(path)
+    try:
+        with open(path) as handle:
+            head = json.load(handle)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
+        raise LacisError(f"record {path} is not readable JSON: {err}") from None
+    if isinstance(head, dict) and head.get("format") == DEVICES_FORMAT:
+        return read_devices(path)
+    return read(path)
+
+
+def read_devices(path):
+    """Read and check a device record; any fault is one clear line."""
+    path = locate(path)
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
+        raise LacisError(f"device record {path} is not readable JSON: {err}") from None
+    where = os.path.basename(os.path.dirname(os.path.abspath(path))) or path
+    if not isinstance(record, dict) or record.get("format") != DEVICES_FORMAT:
+        raise LacisError(f"device record {path}: format is not {DEVICES_FORMAT}")
+    _need(record, "cell", str, where)
+    _need(record, "kit", str, where)
+    ports = _need(record, "ports", list, where)
+    if not ports or not all(isinstance(p, str) and p for p in ports) or len(set(ports)) != len(ports):
+        raise LacisError(f"device record {where}: ports must be distinct names")
+    devices = _need(record, "devices", list, where)
+    if not devices:
+        raise LacisError(f"device record {where}: no devices")
+    names = set()
+    for index, device in enumerate(devices):
+        tag = f"{where} device {index}"
+        name = _need(device, "name", str, tag)
+        if not name or name in names:
+            raise LacisError(f"device record {tag}: name '{name}' is empty or used twice")
+        names.add(name)
+        _need(device, "model", str, tag)
+        for terminal in TERMINALS:
+            if not _need(device, terminal, str, tag):
+                raise LacisError(f"device record {tag}: empty terminal {terminal}")
+        for key in ("w", "l"):
+            if _need(device, key, float, tag) <= 0:
+                raise LacisError(f"device record {tag}: {key} must be positive")
+        if _need(device, "ng", int, tag) < 1:
+            raise LacisError(f"device record {tag}: ng must be at least 1")
+    return record

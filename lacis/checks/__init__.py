@@ -1,0 +1,1 @@
+"""Checks of our own on drawn cells."""

@@ -1,0 +1,15 @@
+"""Default device sizes of the primitives, kept in one place for the cells that use them."""
+
+# kit device names of the 3.3 V transistors, by the name the command line takes
+MODELS = {"hv_nmos": "sg13_hv_nmos", "hv_pmos": "sg13_hv_pmos"}
+MIN_LENGTH = {"hv_nmos": 0.45, "hv_pmos": 0.40}
+MIN_WIDTH = 0.30
+
+# comparator input pair: PMOS, because the top-plate common mode falls to VREF/4
+PAIR = {"dev": "hv_pmos", "w": 2.0, "l": 0.5, "fingers": 8, "style": "abba", "dummies": 2}
+
+# current mirror, 1 : 2 by finger count
+MIRROR = {"dev": "hv_nmos", "w": 2.0, "l": 1.0, "fingers": 4, "out_fingers": 8, "dummies": 2}
+
+# sampling switch: NMOS and PMOS of four fingers each, dummies of half the width at both terminals
+SWITCH = {"wn": 1.0, "ln": 0.45, "wp": 2.0, "lp": 0.40, "fingers": 4}
