@@ -8,7 +8,7 @@ GUARDED = pair mirror switch ring
 CELLS = $(PRIMS) $(ARRAYS)
 ARRAYS = cdac8
 
-.PHONY: all gds checks lvs pex test bench arrays signoff clean
+.PHONY: all gds checks check-rings check-rules lvs pex test bench arrays signoff clean
 
 all: gds
 
@@ -37,8 +37,12 @@ build/%.spice: build/%.gds
 	$(LACIS) net $(dir $@)
 
 # our own checks: guard rings closed, LU.b and wide-metal spacing
-checks: gds
+checks: check-rings check-rules
+
+check-rings: gds
 	for cell in $(GUARDED); do $(LACIS) check ring build/$$cell/$$cell.gds || exit 1; done
+
+check-rules: gds
 	for cell in $(CELLS); do $(LACIS) check rules build/$$cell/$$cell.gds || exit 1; done
 
 lvs: gds

@@ -59,9 +59,9 @@ def _prim(args):
             raise LacisError("lacis prim ring needs --around CELL.gds")
         write = lambda folder: module.generate(folder, kit_name=args.kit, **keywords)
     rec = _stage(out, write)
-    written = sorted(os.listdir(out))
-    print(f"{rec['cell']}: {', '.join(name for name in written if name.startswith(rec['cell']) or name == 'placement.json')} "
-          f"written to {out}")
+    views = [f"{rec['cell']}.{suffix}" for suffix in ("gds", "lef", "spice")]
+    written = [name for name in views if os.path.isfile(os.path.join(out, name))] + ["placement.json"]
+    print(f"{rec['cell']}: {', '.join(written)} written to {out}")
     return 0
 
 

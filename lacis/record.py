@@ -3,6 +3,7 @@
 import json
 import os
 
+from .devices import MODELS
 from .errors import LacisError
 
 FORMAT = "lacis-placement-1"
@@ -24,16 +25,16 @@ def locate(path):
     return path
 
 
-def _need(mapping, key, kind, where):
+def _need(mapping, key, kind, where, what="placement record"):
     if not isinstance(mapping, dict) or key not in mapping:
-        raise LacisError(f"placement record {where}: missing '{key}'")
+        raise LacisError(f"{what} {where}: missing '{key}'")
     value = mapping[key]
     if kind is float:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise LacisError(f"placement record {where}: '{key}' is not a number")
+            raise LacisError(f"{what} {where}: '{key}' is not a number")
         return float(value)
     if not isinstance(value, kind) or isinstance(value, bool) and kind is int:
-        raise LacisError(f"placement record {where}: '{key}' is not {kind.__name__}")
+        raise LacisError(f"{what} {where}: '{key}' is not {kind.__name__}")
     return value
 
 
@@ -96,6 +97,7 @@ def sites(record):
 
 # transistor cells: the device list that the schematic netlist is written from
 DEVICES_FORMAT = "lacis-devices-1"
+DEVICE = "device record"
 TERMINALS = ("d", "g", "s", "b")
 
 
@@ -123,28 +125,30 @@ def read_devices(path):
     where = os.path.basename(os.path.dirname(os.path.abspath(path))) or path
     if not isinstance(record, dict) or record.get("format") != DEVICES_FORMAT:
         raise LacisError(f"device record {path}: format is not {DEVICES_FORMAT}")
-    _need(record, "cell", str, where)
-    _need(record, "kit", str, where)
-    ports = _need(record, "ports", list, where)
+    _need(record, "cell", str, where, DEVICE)
+    _need(record, "kit", str, where, DEVICE)
+    ports = _need(record, "ports", list, where, DEVICE)
     if not ports or not all(isinstance(p, str) and p for p in ports) or len(set(ports)) != len(ports):
         raise LacisError(f"device record {where}: ports must be distinct names")
-    devices = _need(record, "devices", list, where)
+    devices = _need(record, "devices", list, where, DEVICE)
     if not devices:
         raise LacisError(f"device record {where}: no devices")
     names = set()
     for index, device in enumerate(devices):
         tag = f"{where} device {index}"
-        name = _need(device, "name", str, tag)
+        name = _need(device, "name", str, tag, DEVICE)
         if not name or name in names:
             raise LacisError(f"device record {tag}: name '{name}' is empty or used twice")
         names.add(name)
-        _need(device, "model", str, tag)
+        model = _need(device, "model", str, tag, DEVICE)
+        if model not in MODELS.values():
+            raise LacisError(f"device record {tag}: unknown model '{model}'")
         for terminal in TERMINALS:
-            if not _need(device, terminal, str, tag):
+            if not _need(device, terminal, str, tag, DEVICE):
                 raise LacisError(f"device record {tag}: empty terminal {terminal}")
         for key in ("w", "l"):
-            if _need(device, key, float, tag) <= 0:
+            if _need(device, key, float, tag, DEVICE) <= 0:
                 raise LacisError(f"device record {tag}: {key} must be positive")
-        if _need(device, "ng", int, tag) < 1:
+        if _need(device, "ng", int, tag, DEVICE) < 1:
             raise LacisError(f"device record {tag}: ng must be at least 1")
     return record

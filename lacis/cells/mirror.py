@@ -62,19 +62,24 @@ def tie_rail(drawing, rail, ring_inner):
     drawing.square("Via1", centre, (y1 + y2) / 2, mos.VIA1)
 
 
+def build_record(dev=MIRROR["dev"], fingers=MIRROR["fingers"], out_fingers=MIRROR["out_fingers"],
+                 dummies=MIRROR["dummies"], width=MIRROR["w"], length=MIRROR["l"], kit_name=kit.DEFAULT_KIT):
+    check_options(dev, fingers, out_fingers, dummies, width, length)
+    options = {"dev": dev, "fingers": fingers, "out_fingers": out_fingers, "dummies": dummies,
+               "w": width, "l": length, "ratio": out_fingers / fingers,
+               "sequence": "".join(sequence(fingers, out_fingers))}
+    return prim.device_record(NAME, kit_name, ["IN", "OUT", bulk_net(dev)],
+                              devices(dev, fingers, out_fingers, dummies, width, length), options)
+
+
 def generate(out_dir, dev=MIRROR["dev"], fingers=MIRROR["fingers"], out_fingers=MIRROR["out_fingers"],
              dummies=MIRROR["dummies"], width=MIRROR["w"], length=MIRROR["l"], kit_name=kit.DEFAULT_KIT):
     """Write placement.json, mirror.gds, mirror.lef and mirror.spice into out_dir."""
-    check_options(dev, fingers, out_fingers, dummies, width, length)
+    rec = build_record(dev, fingers, out_fingers, dummies, width, length, kit_name)
     drawing = prim.new_drawing(NAME, kit_name)
     rail = bulk_net(dev)
     row = build_row(dev, fingers, out_fingers, dummies, width, length)
     drawn, box = draw_guarded(drawing, row, rail)
     tie_rail(drawing, drawn.rails[rail], mos.grow(drawn.box, RING_MARGIN))
     pins(drawing, drawn, {"IN", "OUT"})
-    options = {"dev": dev, "fingers": fingers, "out_fingers": out_fingers, "dummies": dummies,
-               "w": width, "l": length, "ratio": out_fingers / fingers,
-               "sequence": "".join(sequence(fingers, out_fingers))}
-    rec = prim.device_record(NAME, kit_name, ["IN", "OUT", rail],
-                             devices(dev, fingers, out_fingers, dummies, width, length), options)
     return prim.write_views(drawing, rec, box, out_dir)

@@ -83,17 +83,21 @@ def pins(drawing, drawn, names):
             drawing.pin("Metal1", net, x1, y1, min(x2, x1 + 0.5), y2)
 
 
+def build_record(dev=PAIR["dev"], fingers=PAIR["fingers"], style=PAIR["style"], dummies=PAIR["dummies"],
+                 width=PAIR["w"], length=PAIR["l"], kit_name=kit.DEFAULT_KIT):
+    check_options(dev, fingers, style, dummies, width, length)
+    ports = ["DA", "DB", "GA", "GB", "S", bulk_net(dev)]
+    options = {"dev": dev, "fingers": fingers, "style": style, "dummies": dummies, "w": width, "l": length,
+               "sequence": "".join(sequence(fingers, style))}
+    return prim.device_record(NAME, kit_name, ports, devices(dev, fingers, dummies, width, length), options)
+
+
 def generate(out_dir, dev=PAIR["dev"], fingers=PAIR["fingers"], style=PAIR["style"], dummies=PAIR["dummies"],
              width=PAIR["w"], length=PAIR["l"], kit_name=kit.DEFAULT_KIT):
     """Write placement.json, pair.gds, pair.lef and pair.spice into out_dir."""
-    check_options(dev, fingers, style, dummies, width, length)
+    rec = build_record(dev, fingers, style, dummies, width, length, kit_name)
     drawing = prim.new_drawing(NAME, kit_name)
-    bulk = bulk_net(dev)
     row = build_row(dev, fingers, style, dummies, width, length)
-    drawn, box = draw_guarded(drawing, row, bulk)
+    drawn, box = draw_guarded(drawing, row, bulk_net(dev))
     pins(drawing, drawn, {"DA", "DB", "GA", "GB", "S"})
-    ports = ["DA", "DB", "GA", "GB", "S", bulk]
-    options = {"dev": dev, "fingers": fingers, "style": style, "dummies": dummies, "w": width, "l": length,
-               "sequence": "".join(sequence(fingers, style))}
-    rec = prim.device_record(NAME, kit_name, ports, devices(dev, fingers, dummies, width, length), options)
     return prim.write_views(drawing, rec, box, out_dir)

@@ -63,10 +63,18 @@ def via_stack(drawing, x, y, top):
         drawing.square("Via2", x, y, mos.VIA2)
 
 
+def build_record(fingers=SWITCH["fingers"], wn=SWITCH["wn"], ln=SWITCH["ln"], wp=SWITCH["wp"], lp=SWITCH["lp"],
+                 kit_name=kit.DEFAULT_KIT):
+    check_options(fingers, wn, ln, wp, lp)
+    options = {"fingers": fingers, "wn": wn, "ln": ln, "wp": wp, "lp": lp,
+               "pattern": "".join(gate_pattern(fingers))}
+    return prim.device_record(NAME, kit_name, PORTS, devices(fingers, wn, ln, wp, lp), options)
+
+
 def generate(out_dir, fingers=SWITCH["fingers"], wn=SWITCH["wn"], ln=SWITCH["ln"], wp=SWITCH["wp"],
              lp=SWITCH["lp"], kit_name=kit.DEFAULT_KIT):
     """Write placement.json, switch.gds, switch.lef and switch.spice into out_dir."""
-    check_options(fingers, wn, ln, wp, lp)
+    rec = build_record(fingers, wn, ln, wp, lp, kit_name)
     drawing = prim.new_drawing(NAME, kit_name)
 
     # NMOS in a ptap ring below, PMOS in an ntap ring and NWell above
@@ -116,9 +124,6 @@ def generate(out_dir, fingers=SWITCH["fingers"], wn=SWITCH["wn"], ln=SWITCH["ln"
         drawing.rect("Metal3", x - STRAP_W / 2, nrail[1], x + STRAP_W / 2, prail[3])
         drawing.pin("Metal3", net, x - STRAP_W / 2, nouter[3] + 0.3, x + STRAP_W / 2, nouter[3] + 0.8)
 
-    options = {"fingers": fingers, "wn": wn, "ln": ln, "wp": wp, "lp": lp,
-               "pattern": "".join(gate_pattern(fingers))}
-    rec = prim.device_record(NAME, kit_name, PORTS, devices(fingers, wn, ln, wp, lp), options)
     return prim.write_views(drawing, rec, box, out_dir)
 
 

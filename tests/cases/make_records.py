@@ -9,7 +9,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
 
-from lacis.cells import cdac, unitcap  # noqa: E402
+from lacis.cells import cdac, pair, unitcap  # noqa: E402
 
 
 def dump(record, name):
@@ -55,6 +55,18 @@ def main():
         unit = next(u for u in r["units"] if u.get("side") == "P" and u.get("bit") == 1)
         unit.update(bit=0, bot="BP0")
     variant(small, "cdac_record_bit_short.json", short)
+
+    # a device record of the default pair and one fault each
+    devices = pair.build_record()
+    dump(devices, "devices_record_good.json")
+    variant(devices, "devices_record_name_twice.json", lambda r: r["devices"][1].update(name="MA"))
+    variant(devices, "devices_record_ng_zero.json", lambda r: r["devices"][0].update(ng=0))
+    variant(devices, "devices_record_unknown_net.json", lambda r: r["devices"][0].update(d="DX"))
+    variant(devices, "devices_record_no_devices.json", lambda r: r.update(devices=[]))
+    variant(devices, "devices_record_w_text.json", lambda r: r["devices"][0].update(w="16u"))
+    variant(devices, "devices_record_nokit.json", lambda r: r.update(kit="nokit"))
+    variant(devices, "devices_record_model_lv.json", lambda r: r["devices"][0].update(model="sg13_lv_pmos"))
+    variant(devices, "devices_record_no_gate.json", lambda r: r["devices"][0].pop("g"))
 
     # cut off half way
     text = open(os.path.join(HERE, "record_good.json")).read()
