@@ -56,7 +56,7 @@ pex: gds
 	signoff extract signoff/sar8.toml $(ARRAYS)
 
 test: checks
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q $(PYTEST_FLAGS)
 
 bench:
 	$(PYTHON) tools/bench_tile.py 8 10

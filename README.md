@@ -1,6 +1,6 @@
 # lacis
 
-lacis draws layout primitives and compiles capacitor arrays for 3.3 V charge-redistribution converters on IHP SG13G2. Every layout comes from a generator in Python, every schematic netlist from the same placement record as its layout, and every cell is checked by the machine's `signoff` command in CI.
+lacis draws layout primitives and compiles capacitor arrays for 3.3 V charge-redistribution converters on IHP SG13G2. Every layout comes from a generator in Python, every schematic netlist from the same record as its layout, and every cell is checked by the machine's `signoff` command in CI.
 
 Its first block is `sar8`, the analog core of an 8-bit differential top-plate-sampled SAR ADC at 1 MS/s: a common-centroid cmim DAC, 3.3 V bottom-plate drivers, sampling switches and a StrongARM comparator, with a linearity engine built on "Analysis of Nonideal Behaviors Based on INL/DNL Plots for SAR ADCs" (Huang, Ting and Chang) and a diagnosis step that names the dominant error from a DNL record.
 
@@ -9,7 +9,7 @@ Its first block is `sar8`, the analog core of an 8-bit differential top-plate-sa
 | Cell | Status | Notes |
 |---|---|---|
 | `unitcap` | drawn, clean in DRC, LVS, PEX and LEF; `unit_cap` row met at tt, ss_cold and ff_hot | [doc/unitcap.rst](doc/unitcap.rst) |
-| `pair`, `mirror`, `switch`, `ring` | not drawn yet | on the pending list |
+| `pair`, `mirror`, `switch`, `ring` | drawn by `lacis prim`, clean in DRC, LVS, PEX and LEF; `switch_ron` and `mirror_ratio` met at tt, ss_cold and ff_hot; `signoff run signoff/prims.toml` ends in SIGNOFF PASS | [doc/primitives.rst](doc/primitives.rst) |
 | `cdac8` | compiled by `lacis tile cdac`, clean in DRC, LVS, PEX and LEF; its missing-unit fault fails LVS | [doc/cdac8.rst](doc/cdac8.rst); the dnl and inl rows wait for the weights bench |
 | `driver`, `comparator`, `sar8` | not drawn yet | on the pending list |
 
@@ -22,7 +22,7 @@ With the tools below on PATH and `PDK_ROOT` pointing at the folder that holds `i
 ```sh
 python3 -m pip install -e ".[test]"   # once: the lacis command and pytest
 make gds                              # builds every cell and its schematic netlist into build/
-make test                             # runs the tests
+make test                             # our own checks on every cell, then the tests
 ```
 
 `make lvs` and `make pex` run those checks of `signoff` alone, and `make signoff` runs both configurations whole. `.ci/run` does all of it from a clean clone, as CI does.
@@ -31,14 +31,15 @@ make test                             # runs the tests
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with `klayout` (klayout.db) and pytest | generators, the kit's SG13_dev PCells, tests |
+| Python 3.11 with `klayout` (klayout.db) and pytest | generators, the kit's SG13_dev PCells, our own checks, tests |
+| xschem | the cells' symbols in `symbols/`, netlisted by the tests |
 | IHP SG13G2 0.3.0 under `PDK_ROOT` | PCells, rule decks, the cornerMOShv and cornerCAP models |
 | ngspice 45 | benches |
 | Magic, Netgen, KLayout | extraction, LVS and DRC, run by `signoff` |
 | `signoff` | the project's sign-off: DRC, LVS, PEX, LEF, the specification rows over corners, planted faults and the lock |
 | make, patch | the build, and the planted faults that `signoff` applies to a copy |
 
-The stack also names gdstk, NumPy, SciPy and matplotlib. They are not dependencies yet, because no code of lacis imports them so far. The layouts are drawn with klayout.db, which is the only standalone library that runs the kit's PCells. The linearity engine and the datasheet plots will add NumPy, SciPy and matplotlib when they land. xschem and OpenVAF come with the driver, comparator and Verilog-A views.
+The stack also names gdstk, NumPy, SciPy and matplotlib. They are not dependencies yet, because no code of lacis imports them so far. The layouts are drawn with klayout.db, which is the only standalone library that runs the kit's PCells. The linearity engine and the datasheet plots will add NumPy, SciPy and matplotlib when they land. OpenVAF comes with the Verilog-A view.
 
 ## Sign-off
 
@@ -47,7 +48,7 @@ signoff run signoff/prims.toml   # the primitives
 signoff run signoff/sar8.toml    # the converter core
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the expected state while cells are missing. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The specification limits are locked files (`signoff/prims.limits.toml`, `signoff/sar8.limits.toml`), copied unchanged, and the run checks that they still equal the locked originals.
+`signoff` is a tool that lacis needs and does not provide: the machine's sign-off command, which judges what lacis builds. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the expected state while cells are missing. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. The specification limits are locked files (`signoff/prims.limits.toml`, `signoff/sar8.limits.toml`), copied unchanged, and the run checks that they still equal the locked originals.
 
 ## Command line
 
@@ -55,9 +56,17 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 |---|---|
 | `lacis prim unitcap [--side 2.6] [--kit ihp-sg13g2] [--out build/unitcap]` | `placement.json`, `unitcap.gds`, `unitcap.lef` |
 | `lacis tile cdac --bits 8 --diff [--placement cc] [--dummies 1] [--side 2.6] [--kit ihp-sg13g2] [--out build/cdac8]` | `placement.json`, `cdac8.spice`, `cdac8.gds`, `cdac8.lef`, `weightmap.json` (each bit and side: unit positions, count, centroid), `map.txt` |
-| `lacis net FOLDER_OR_RECORD [--out FILE]` | `CELL.spice`, the schematic netlist, written from the placement record |
+| `lacis prim pair [--dev hv_pmos] [--fingers 8] [--style abba] [--dummies 2] [--w 2.0] [--l 0.5] [--out build/pair]` | `placement.json` (the device record), `pair.gds`, `pair.lef`, `pair.spice` |
+| `lacis prim mirror [--dev hv_nmos] [--fingers 4] [--out-fingers 8] [--dummies 2] [--w 2.0] [--l 1.0]` | the same four files for `mirror` |
+| `lacis prim switch [--fingers 4]` | the same four files for `switch` |
+| `lacis prim ring --around CELL.gds [--kind ptap] [--net VSS] [--out build/ring]` | the same four files for `ring`, the cell inside a closed guard ring |
+| `lacis check ring CELL.gds [--cell NAME]` | a line for every ptap and ntap ring (diffusion and Metal1 closed, contacts); exit 1 on an open or missing ring |
+| `lacis check rules CELL.gds [--cell NAME]` | our own LU.b and wide-metal spacing measurement; exit 1 on a violation |
+| `lacis net FOLDER_OR_RECORD [--out FILE]` | `CELL.spice`, the schematic netlist, written from the placement or device record |
 
 A bad input (an unknown cell, a unit side under the kit's minimum, bits outside 2 to 12, an unknown placement, a negative dummy count, a kit that is not installed, a missing or garbled placement record) ends with one line on stderr and exit status 2, and writes nothing. A build is written into a temporary folder first and moved into place only when every view was written, so a failed run leaves an earlier build as it was.
+
+Every cell is written into a folder of its own, `build/CELL/` by default, so `lacis prim pair` writes `build/pair/pair.gds` and its other views beside it. `lacis prim` refuses an option that does not apply to the cell, and for the transistor cells an unknown device, fingers that the style cannot place (zero, odd, or not a multiple of 4 where two devices must share a centroid), a negative dummy count, a size under the kit's minimum, a missing `--around` file or a cell without a lacis record beside it. Default device sizes are kept in `lacis/devices.py`.
 
 `lacis tile cdac` compiles differential arrays of 2 to 12 bits with a common-centroid placement (`cc`, the only one so far) and 0 to 4 dummy rings. Single-ended arrays are not built yet, so `--diff` is required.
 
@@ -77,6 +86,10 @@ Magic's extraction of `cdac8` (`signoff extract signoff/sar8.toml cdac8`, 324 cm
 
 `make arrays` compiles other sizes (2, 3, 4 with no dummy ring, 5, 6 with two rings, and 10 bits) and runs drc, lvs and lef of `signoff/arrays.toml` on them, outside CI. All passed on 2026-12-24.
 
+## Symbols
+
+`symbols/` holds an xschem symbol for each cell (unitcap, pair, mirror, switch, ring, cdac8). They are subcircuit symbols whose pins come out in the cell's port order, and they write no subcircuit body of their own, so include the cell's netlist from `views/` or `build/`. xschem's own library has a `devices/switch.sym`, which it searches first, so place ours as `symbols/switch.sym` with the project's root on `XSCHEM_USER_LIBRARY_PATH`.
+
 ## Repository
 
 | Path | Contents |
@@ -86,6 +99,7 @@ Magic's extraction of `cdac8` (`signoff extract signoff/sar8.toml cdac8`, 324 cm
 | `benches/` | ngspice decks |
 | `signoff/` | `prims.toml`, `sar8.toml`, the locked limits, `pending`, and `arrays.toml` for `make arrays` |
 | `views/` | committed LEF and schematic netlists, which `signoff` compares with the ones just built |
+| `symbols/` | xschem symbols of every cell, pins in the netlist's port order |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/faults/` for planted-fault patches |
 | `doc/` | cell notes and the design review |
 | `tools/` | the compiler benchmark |
