@@ -1,65 +1,11 @@
 """Every ptap and ntap piece of a cell must be a closed, contacted ring of diffusion and Metal1."""
 
-import gzip
-import os
-
 import klayout.db as db
 
 from .. import kit
-from ..errors import LacisError
+from . import gds
 
 USED = ("Activ", "pSD", "NWell", "Cont", "Metal1")
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-def _read(path):
-    if os.path.isdir(path):
-        raise LacisError(f"{path}: a folder, not a GDS file")
-    if not os.path.isfile(path):
-        raise LacisError(f"{path}: no such file")
-    try:
-        with open(path, "rb") as handle:
-            start = handle.read(4)
-    except OSError as err:
-        raise LacisError(f"{path}: cannot be read: {err.strerror}") from None
-    if start[:2] == b"\x1f\x8b":
-        try:
-            with gzip.open(path, "rb") as handle:
-                start = handle.read(4)
-        except (OSError, EOFError):
-            start = b""
-    if start != GDS_HEADER:
-        raise LacisError(f"{path}: not a GDS file")
-
-    # read only the layers the check looks at; a big array then loads quickly
-    layer_map = db.LayerMap()
-    for index, name in enumerate(USED):
-        layer_map.map(db.LayerInfo(*kit.LAYERS[name]), index)
-    options = db.LoadLayoutOptions()
-    options.layer_map = layer_map
-    options.create_other_layers = False
-    layout = db.Layout()
-    try:
-        layout.read(path, options)
-    except RuntimeError as err:
-        reason = (str(err).split(", in file:")[0].splitlines() or ["klayout refused it"])[0]
-        raise LacisError(f"{path}: unreadable GDS: {reason}") from None
-    return layout
-
-
-def _top(layout, path, name):
-    if name is not None:
-        cell = layout.cell(name)
-        if cell is None:
-            raise LacisError(f"{path}: no cell '{name}'")
-        return cell
-    tops = layout.top_cells()
-    if not tops:
-        raise LacisError(f"{path}: the GDS holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise LacisError(f"{path}: several top cells ({names}); choose one with --cell")
-    return tops[0]
 
 
 def _um(value):
@@ -102,8 +48,7 @@ def _line(kind, box, diffusion, metal, contacts):
 
 
 def run(gds_path, cell_name=None):
-    layout = _read(gds_path)
-    cell = _top(layout, gds_path, cell_name)
+    layout, cell = gds.load(gds_path, cell_name, USED)
     activ, psd, nwell, cont, metal1 = (_shapes(layout, cell, name) for name in USED)
 
     # tap diffusion
