@@ -44,7 +44,7 @@ First review
      - A primitives configuration with no spec row ends in an error, so ``prims:*`` could never close.
      - blocks sign-off
      - Locked rows unit_cap, switch_ron and mirror_ratio, each with a bench.
-     - ``unit_cap`` met at tt, ss_cold and ff_hot in ``signoff run signoff/prims.toml``, and compared with the hand calculation in ``tests/test_unit_cap_bench.py``. switch_ron and mirror_ratio pending (``prims:spec:switch_ron``, ``prims:spec:mirror_ratio``).
+     - ``unit_cap`` met at tt, ss_cold and ff_hot in ``signoff run signoff/prims.toml``, and compared with the hand calculation in ``tests/test_unit_cap_bench.py``. switch_ron (1.03 kOhm worst, at ss_cold) and mirror_ratio met at all three corners in the same run on 2026-12-24, compared with hand calculations in ``tests/test_prim_benches.py``; the primitives configuration ends in SIGNOFF PASS.
    * - O2
      - Same case as L2.
      - blocks sign-off
