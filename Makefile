@@ -8,7 +8,7 @@ GUARDED = pair mirror switch ring
 CELLS = $(PRIMS) $(ARRAYS)
 ARRAYS = cdac8
 
-.PHONY: all gds checks check-rings check-rules lvs pex test bench arrays signoff clean
+.PHONY: all gds checks check-rings check-rules lvs pex test bench arrays variants signoff clean
 
 all: gds
 
@@ -67,6 +67,24 @@ arrays:
 	$(LACIS) tile cdac --bits 4 --diff --dummies 0 --out build/arrays/cdac4
 	$(LACIS) tile cdac --bits 6 --diff --dummies 2 --out build/arrays/cdac6
 	signoff run signoff/arrays.toml --only drc,lvs,lef
+
+# other options of the primitives, outside CI
+VARIANTS = build/variants
+VARIANT_CELLS = pair_nabba pair_nabab pair_nodummy mirror_p mirror_n switch8 ring_ntap ring_ptap ring_cdac
+variants:
+	$(LACIS) prim pair --dev hv_nmos --fingers 8 --style abba --dummies 2 --name pair_nabba --out $(VARIANTS)/pair_nabba
+	$(LACIS) prim pair --dev hv_nmos --fingers 12 --style abab --dummies 1 --w 1.7 --l 0.45 --name pair_nabab --out $(VARIANTS)/pair_nabab
+	$(LACIS) prim pair --dev hv_pmos --fingers 4 --dummies 0 --name pair_nodummy --out $(VARIANTS)/pair_nodummy
+	$(LACIS) prim mirror --dev hv_pmos --fingers 2 --out-fingers 8 --name mirror_p --out $(VARIANTS)/mirror_p
+	$(LACIS) prim mirror --dev hv_nmos --fingers 8 --out-fingers 4 --dummies 1 --l 2.0 --name mirror_n --out $(VARIANTS)/mirror_n
+	$(LACIS) prim switch --fingers 8 --name switch8 --out $(VARIANTS)/switch8
+	$(LACIS) prim ring --kind ntap --around $(VARIANTS)/pair_nabba/pair_nabba.gds --name ring_ntap --out $(VARIANTS)/ring_ntap
+	$(LACIS) prim ring --kind ptap --around $(VARIANTS)/pair_nabba/pair_nabba.gds --name ring_ptap --out $(VARIANTS)/ring_ptap
+	$(LACIS) tile cdac --bits 3 --diff --out $(VARIANTS)/cdac3
+	$(LACIS) prim ring --kind ptap --around $(VARIANTS)/cdac3/cdac3.gds --net SUB --name ring_cdac --out $(VARIANTS)/ring_cdac
+	for cell in $(VARIANT_CELLS); do $(LACIS) check ring $(VARIANTS)/$$cell/$$cell.gds >/dev/null || exit 1; done
+	for cell in $(VARIANT_CELLS) cdac3; do $(LACIS) check rules $(VARIANTS)/$$cell/$$cell.gds >/dev/null || exit 1; done
+	signoff run signoff/variants.toml --only drc,lvs,lef
 
 signoff: gds
 	signoff run signoff/prims.toml

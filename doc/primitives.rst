@@ -10,7 +10,7 @@ Finger rows
 
 A row is one Activ strip with vertical GatPoly fingers. Its unit is two fingers around one shared drain, with sources on both sides (S g D g S), so neighbouring units share a source and a drain diffusion is only ever shared by fingers of the same device. Interior diffusions are 0.38 um long (Cont 0.16 um with 0.11 um to each gate), the end diffusions 0.34 um, so the finger pitch is L + 0.38 um.
 
-Each source and drain column carries a 0.21 um Metal1 strap over its contacts and one Via1 to a horizontal Metal2 rail of its net. The rails are 0.30 um wide, under the 0.39 um at which the wide-metal spacing rule starts, and are spread over the finger width. Gate contacts sit 0.21 um beyond the diffusion, at the top or the bottom of each finger, and a Metal1 bus joins the contacts of one net on one side. All fingers have the same poly shape, whichever side they are contacted on, so both devices of a pair see the same gate geometry.
+Each source and drain column carries a 0.21 um Metal1 strap over its contacts and one Via1 to a horizontal Metal2 rail of its net. The rails are 0.30 um wide, under the 0.39 um at which the wide-metal spacing rule starts, and are spread over the finger width. Gate contacts sit at the top or the bottom of each finger, clear of the column straps and at least 0.14 um from the diffusion, and a Metal1 bus joins the contacts of one net on one side. All fingers have the same poly shape, whichever side they are contacted on, so both devices of a pair see the same gate geometry.
 
 Dummy fingers at both ends continue the strip. Their gates are joined to the nearest column of the net they are tied to (the source), so every terminal of a dummy is on one net.
 
@@ -69,21 +69,28 @@ VDD    Metal1   ntap ring and NWell
 VSS    Metal1   ptap ring
 =====  =======  ============================================
 
-Default: NMOS 4 x 1.0 / 0.45 um, PMOS 4 x 2.0 / 0.40 um. The cell is 11.62 x 11.69 um. Its on-resistance is about 1 kOhm, far below the 5 kOhm limit. With about 1.4 pF on each top plate the time constant is near 1.5 ns against a 500 ns sampling phase, so the switch could be smaller. We keep this size until the comparator and the top-plate budget are settled, because a narrower NMOS finger would no longer hold both rails over its diffusion.
+Default: NMOS 4 x 1.0 / 0.45 um, PMOS 4 x 2.0 / 0.40 um. The cell is 11.62 x 11.69 um. Its largest on-resistance is 0.910 kOhm at tt in the sign-off run below, far under the 5 kOhm limit. Each top plate of cdac8 carries 128 units of 10.78 fF and about 0.1 pF of wiring (see the array note), so about 1.5 pF, and the time constant is about 1.4 ns against a 500 ns sampling phase. The switch could therefore be smaller. We keep this size until the comparator and the top-plate budget are settled, because a narrower NMOS finger would no longer hold both rails over its diffusion.
 
 ring
 ----
 
 ``lacis prim ring --kind ptap --around build/pair/pair.gds`` draws a closed ring around any cell that lacis has a record for. The ring's inner edge keeps 1.0 um from the cell's outline for a ptap ring and 2.5 um for an ntap ring, whose NWell must leave 1.8 um of PWell to any NWell inside (NW.b1). The tie diffusion and its Metal1 are 0.36 um wide, with contacts every 0.36 um along the centre line. A ptap ring has pSD 0.10 um beyond its diffusion. An ntap ring has its own NWell band, 0.62 um beyond the diffusion on both sides. If the cell is thick-oxide, ThickGateOx covers the ring too, in one piece with the cell's.
 
-The tie is a port named by ``--net`` (VSS for ptap, VDD for ntap). The netlist is the surrounded cell's devices with the tie added to the ports, and the surrounded cell's pin labels are repeated in the ring's top cell, where LVS reads ports. The signed-off ``ring`` cell is a ptap ring around the default PMOS pair, so its ports are DA DB GA GB S VDD VSS and it holds both rings.
+The tie is a port. A ptap ring shares the p substrate with any ptap ties or NMOS bulks of the cell inside, so it takes their net and refuses another name, because LVS would find the two joined through the substrate. A ptap ring around a cell without substrate ties is named VSS unless ``--net`` says otherwise. An ntap ring has an NWell of its own and is named VDD or by ``--net``. The ring is not wired to the cell inside, so a ring whose tie would share a name with a port of that cell is refused, and ``--net`` must give another name (for example SUB around cdac8, whose dummies are on VSS). ``--name`` names the ring cell, which must not be the name of any cell inside. The netlist is the surrounded cell's devices with the tie added to the ports, and the surrounded cell's pin labels are repeated in the ring's top cell, where LVS reads ports. The signed-off ``ring`` cell is a ptap ring around the default PMOS pair, so its ports are DA DB GA GB S VDD VSS and it holds both rings.
+
+Other options
+-------------
+
+``make variants`` builds nine other options into ``build/variants`` and runs the ring check, the rules check and the drc, lvs and lef checks of ``signoff/variants.toml`` on them: an NMOS pair in abba and in abab at 12 fingers of 1.7 x 0.45 um, a PMOS pair with no dummies, a PMOS mirror 2 : 8 with the odd unit in the middle, an NMOS mirror 8 : 4 at L = 2 um, an 8-finger switch, an ntap and a ptap ring around the NMOS pair, and a ptap ring tied to SUB around a 3-bit array. On 2026-12-24 every check passed on all nine. CI does not run it.
+
+A finger must be wide enough to hold its rails. Three rails (the abab pair) need at least 1.66 um, and the generator names the least width when a finger is too narrow.
 
 Our own checks
 --------------
 
 ``lacis check ring CELL.gds`` finds every ptap piece (Activ and pSD outside NWell) and ntap piece (Activ in NWell without pSD) and reports, for each, whether the diffusion is one closed loop, whether its Metal1 runs all the way round over it, and how many contacts join them. It exits 1 on any open, uncontacted or missing ring and 2 on a file it cannot read. ``make check-rings`` runs it on pair, mirror, switch and ring.
 
-``lacis check rules CELL.gds`` measures two of the kit's rules with our own code: LU.b (every part of N+ Activ outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. ``make check-rules`` runs it on every cell, cdac8 included.
+``lacis check rules CELL.gds`` measures two of the kit's rules with our own code: LU.b (every part of N+ Activ outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules of Metal1 to Metal5 and TopMetal2. ``make check-rules`` runs it on every cell, cdac8 included. A cell with no shapes on any layer that the rules judge is an error, not a pass.
 
 The planted fault ``guard ring opened`` (``tests/faults/guard_ring_opened.patch``) starts the right side of every ring 0.5 um above its lower side. The ring check fails on the patched copy and passes on the clean one.
 
@@ -112,7 +119,8 @@ mirror_ratio    0.000 %      0.000 %      0.000 %      2 %
 
 The mirror's error is zero to the simulator's precision (1.3e-10 % at ff_hot), because the output is held at the diode voltage and both devices are built from identical units with no mismatch in these runs. It measures the layout's ratio, not matching.
 
-Hand calculations, repeated by ``tests/test_prim_benches.py`` on every CI run:
+Hand calculations and a second simulation, repeated by ``tests/test_prim_benches.py`` on every CI run:
 
 - Mirror: 20 uA into the 4-finger diode gives 40.0 uA at the 8-finger output, the finger ratio.
-- Switch, square-law triode resistance 1/(beta (VDD - Vt)), with beta and Vt fitted from the drain current at 1 mV and gate voltages of 1.2 and 1.6 V (one ngspice run of the single device at tt). NMOS alone at IN = 0: beta = 1.32 mA/V2, Vt = 0.54 V, 275 Ohm against 373 Ohm from the bench. PMOS alone at IN = VDD: beta = 0.86 mA/V2, Vt = 0.49 V, 416 Ohm against 553 Ohm. The bench is about 26 % higher in both, because mobility falls at full gate drive, and the test allows 35 %, which still catches a factor of 2 or a swapped clock.
+- Switch, square-law triode resistance 1/(beta (VDD - Vt)), with beta and Vt fitted from the drain current at 1 mV and gate voltages of 1.2 and 1.6 V (``tests/cases/triode_fit.sp``, one ngspice run of the single device at tt). NMOS alone at IN = 0: beta = 1.32 mA/V2, Vt = 0.54 V, 275 Ohm against 373 Ohm from the bench. PMOS alone at IN = VDD: beta = 0.86 mA/V2, Vt = 0.49 V, 416 Ohm against 553 Ohm. The bench is about 26 % higher in both, because mobility falls at full gate drive, and the test allows 35 %, which still catches a factor of 2 or a swapped clock.
+- Switch, worst case: ``tests/cases/switch_sweep.sp`` sweeps the two kit devices of the switch on their own, at schematic sizes and tt, and the test takes their parallel resistance at each input. The largest is 0.910 kOhm at IN = 2.31 V, the same as the bench's 0.910 kOhm on the extracted cell to three digits. The test allows 10 %.

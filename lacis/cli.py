@@ -24,6 +24,7 @@ PRIM_OPTIONS = {
     "kind": ("ring",),
     "around": ("ring",),
     "net": ("ring",),
+    "name": ("pair", "mirror", "switch", "ring"),
 }
 
 
@@ -47,7 +48,7 @@ def _prim(args):
     for key in given:
         if args.cell not in PRIM_OPTIONS[key]:
             raise LacisError(f"--{key.replace('_', '-')} does not apply to {args.cell}")
-    out = args.out or os.path.join("build", args.cell)
+    out = args.out or os.path.join("build", given.get("name", args.cell))
     if args.cell == "unitcap":
         from .cells import unitcap as module
         given.setdefault("side", unitcap_default())
@@ -119,8 +120,9 @@ def parser():
     prim.add_argument("--kind", help="ring: ptap or ntap")
     prim.add_argument("--around", help="ring: the GDS of the cell to surround")
     prim.add_argument("--net", help="ring: name of the ring's tie (default VSS for ptap, VDD for ntap)")
+    prim.add_argument("--name", help="pair, mirror, switch, ring: cell name (default: the primitive's)")
     prim.add_argument("--kit", default=kit.DEFAULT_KIT, help="process kit (default ihp-sg13g2)")
-    prim.add_argument("--out", help="output folder (default build/CELL)")
+    prim.add_argument("--out", help="output folder (default build/NAME)")
     prim.set_defaults(run=_prim)
 
     tile = verbs.add_parser("tile", help="compile a capacitor array")

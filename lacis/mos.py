@@ -96,26 +96,42 @@ class Row:
         ys = self.contacts_y()
         return grid(ys[0] - CONT / 2 - M1_END), grid(ys[-1] + CONT / 2 + M1_END)
 
-    def rail_y(self):
-        """Rail centres, spread over the contact columns."""
+    def _rail_span(self):
+        """Lowest rail centre and the step between rails."""
         low, high = self.column_y()
         low, high = low + RAIL_MARGIN, high - RAIL_MARGIN
         count = len(self.rails)
-        if count == 1:
+        return low, high, (high - low) / (count - 1) if count > 1 else 0.0
+
+    def _holds_rails(self):
+        return len(self.rails) == 1 or self._rail_span()[2] >= RAIL_W + RAIL_SPACE - 1e-9
+
+    def rail_y(self):
+        """Rail centres, spread over the contact columns."""
+        low, high, step = self._rail_span()
+        if len(self.rails) == 1:
             return {self.rails[0]: grid((low + high) / 2)}
-        step = (high - low) / (count - 1)
-        if step < RAIL_W + RAIL_SPACE - 1e-9:
-            need = (count - 1) * (RAIL_W + RAIL_SPACE) + 2 * RAIL_MARGIN + 2 * (CONT_ENCLOSURE - M1_END) + CONT
-            raise LacisError(f"finger width {self.width:g} um holds no {count} rails; use at least {need:.2f} um")
+        if not self._holds_rails():
+            raise LacisError(f"finger width {self.width:g} um holds no {len(self.rails)} rails; "
+                             f"use at least {self._least_width():g} um")
         return {net: grid(low + k * step) for k, net in enumerate(self.rails)}
 
+    def _least_width(self):
+        """The narrowest finger on the grid that holds every rail; contact counts make it a step function."""
+        width = self.width
+        while True:
+            width = grid(width + kit.GRID)
+            if Row(self.kind, width, self.length, self.gates, self.diffusions, list(self.rails))._holds_rails():
+                return width
+
     def pad_y(self, side):
-        """Centre of the gate contacts on one side."""
-        _, top = self.column_y()
-        low, _ = self.column_y()
+        """Centre of the gate contacts on one side: clear of the column straps and of the diffusion."""
+        low, top = self.column_y()
+        strap = M1_SPACE + M1_END + CONT / 2
+        activ = CONT_ON_POLY_TO_ACTIV + CONT / 2
         if side == "top":
-            return grid(top + M1_SPACE + M1_END + CONT / 2)
-        return grid(low - M1_SPACE - M1_END - CONT / 2)
+            return grid(max(top + strap, self.width + activ))
+        return grid(min(low - strap, -activ))
 
     def poly_y(self):
         reach = CONT / 2 + CONT_ENCLOSURE

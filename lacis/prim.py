@@ -1,6 +1,7 @@
 """Shared steps of the transistor primitives: options, centroid sequences, device records and views."""
 
 import os
+import re
 
 from . import kit, lef, netlist, record
 from .devices import MODELS
@@ -12,6 +13,12 @@ def check_device(dev):
     if dev not in MODELS:
         raise LacisError(f"unknown device '{dev}'; lacis draws {', '.join(MODELS)}")
     return MODELS[dev]
+
+
+def check_name(name):
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise LacisError(f"cell name '{name}' must be a letter or underscore followed by letters, digits or underscores")
+    return name
 
 
 def check_count(value, what, least=0):

@@ -86,8 +86,22 @@ def read(path):
                 raise LacisError(f"placement record {tag}: empty {plate} net")
     if not units:
         raise LacisError(f"placement record {where}: no units")
+    _rings(record, where, "placement record")
     record["cell"] = cell
     return record
+
+
+def _rings(record, where, what):
+    """The guard rings drawn around the cell: each one's kind and the net that it ties to a port."""
+    rings = record.get("rings", [])
+    if not isinstance(rings, list):
+        raise LacisError(f"{what} {where}: 'rings' is not list")
+    for index, ring in enumerate(rings):
+        tag = f"{where} ring {index}"
+        if _need(ring, "kind", str, tag, what) not in ("ptap", "ntap"):
+            raise LacisError(f"{what} {tag}: unknown ring kind '{ring['kind']}'")
+        if _need(ring, "net", str, tag, what) not in record["ports"]:
+            raise LacisError(f"{what} {tag}: tie '{ring['net']}' is not a port")
 
 
 def sites(record):
@@ -151,4 +165,5 @@ def read_devices(path):
                 raise LacisError(f"device record {tag}: {key} must be positive")
         if _need(device, "ng", int, tag, DEVICE) < 1:
             raise LacisError(f"device record {tag}: ng must be at least 1")
+    _rings(record, where, DEVICE)
     return record

@@ -49,8 +49,8 @@ SPACING_PAST = [
     ("m1e_notch", "M1.e Metal1", "space 0.215 um, limit 0.22 um (run 1.010 um beside a line wider than 0.3 um)"),
     *[(f"m{n}e_past", f"M{n}.e Metal{n}", "space 0.235 um, limit 0.24 um (run 1.010 um beside a line wider than 0.39 um)")
       for n in range(2, 6)],
-    ("m1f_past", "M1.f Metal1", "space 0.590 um, limit 0.6 um (run 10.100 um beside a line wider than 10 um)"),
-    ("m5f_past", "M5.f Metal5", "space 0.590 um, limit 0.6 um (run 10.100 um beside a line wider than 10 um)"),
+    *[(f"m{n}f_past", f"M{n}.f Metal{n}", "space 0.590 um, limit 0.6 um (run 10.100 um beside a line wider than 10 um)")
+      for n in range(1, 6)],
     ("tm2br_past", "TM2.bR TopMetal2", "space 4.950 um, limit 5 um (run 50.500 um beside a line wider than 5 um)"),
 ]
 
@@ -67,10 +67,10 @@ def test_spacing_just_past(cases, name, where, words):
 
 
 SPACING_INSIDE = [
-    "m1e_width_030", "m1e_space_022", "m1e_run_099", "m1e_pin_only",
-    *[f"m{n}e_{what}" for n in range(2, 6) for what in ("width_039", "space_024")],
-    "m1f_space_060", "m5f_space_060",
-    "tm2br_space_500", "tm2br_run_495",
+    "m1e_width_030", "m1e_space_022", "m1e_run_099", "m1e_run_100", "m1e_pin_only",
+    *[f"m{n}e_{what}" for n in range(2, 6) for what in ("width_039", "space_024", "run_099", "run_100")],
+    *[f"m{n}f_{what}" for n in range(1, 6) for what in ("space_060", "width_100", "run_100")],
+    "tm2br_space_500", "tm2br_run_495", "tm2br_run_500", "tm2br_width_500",
 ]
 
 
@@ -79,6 +79,16 @@ def test_spacing_just_inside(cases, name):
     status, lines, summaries = check(cases, name)
     assert (status, lines) == (0, [])
     assert all(line.endswith("pass, 0 violations") for key, line in summaries.items() if key != "LU.b")
+
+
+# a stepped neighbour: the closest step is reported, whichever end of the run it lies at
+@pytest.mark.parametrize("name, y", [("m1e_near_first", "1.505"), ("m1e_near_last", "2.515")])
+def test_closest_step_in_both_orders(cases, name, y):
+    status, lines, summaries = check(cases, name)
+    assert status == 1
+    assert lines == [f"M1.e Metal1 at (0.413, {y}) um: space 0.205 um, limit 0.22 um "
+                     "(run 1.010 um beside a line wider than 0.3 um)"]
+    assert summaries["M1.e"] == "M1.e: FAIL, 1 violation"
 
 
 def test_place_is_given_in_the_top_cell(cases):
@@ -161,6 +171,12 @@ def test_text_file(lacis):
 def test_file_without_a_cell(cases):
     line = one_line_error(run_lacis("check", "rules", "no_cell.gds", cwd=cases))
     assert line == "lacis: error: no_cell.gds: the GDS holds no cell"
+
+
+@pytest.mark.parametrize("name", ["empty_cell", "other_layers"])
+def test_nothing_to_judge(cases, name):
+    line = one_line_error(run_lacis("check", "rules", f"{name}.gds", cwd=cases))
+    assert line.startswith(f"lacis: error: {name}.gds: {name} has no shapes on any layer that the rules judge")
 
 
 def test_two_top_cells(cases):

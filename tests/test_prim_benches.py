@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from conftest import CASES, ROOT
-from lacis.devices import SWITCH
+from lacis.devices import MIRROR, SWITCH
 
 VDD = 3.3
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -66,9 +66,41 @@ def test_worst_resistance_is_inside_the_range():
     assert figures["ron_kohm"] > max(figures["ron0_kohm"], figures["ronvdd_kohm"])
 
 
+def test_worst_resistance_against_the_two_devices_alone(tmp_path):
+    # a second simulation: each kit device of the switch swept on its own, the parallel resistance taken here
+    fingers = SWITCH["fingers"]
+    deck = open(os.path.join(CASES, "switch_sweep.sp")).read().format(
+        wn=SWITCH["wn"] * fingers, ln=SWITCH["ln"], wp=SWITCH["wp"] * fingers, lp=SWITCH["lp"], ng=fingers,
+        vdd=VDD, out="sweep.txt")
+    (tmp_path / "sweep.sp").write_text(deck)
+    shutil.copy(os.path.join(PDK, "libs.tech", "ngspice", ".spiceinit"), tmp_path / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(PDK))
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [line.split() for line in (tmp_path / "sweep.txt").read_text().splitlines() if line.strip()]
+    assert len(rows) == 101
+    # wrdata writes each vector beside its own copy of the sweep: vin iN vin iP
+    inputs = [float(row[0]) for row in rows]
+    ohms = [1e-3 / (abs(float(row[1])) + abs(float(row[3]))) for row in rows]
+    worst = max(ohms)
+    at = inputs[ohms.index(worst)]
+    assert 0.5 < at < 2.8
+    bench = simulate("switch_ron")["ron_kohm"]
+    # the bench reads the extracted cell, so its wiring may add a little to the bare devices
+    assert worst / 1e3 == pytest.approx(bench, rel=0.10)
+
+
+def test_mirror_bench_uses_the_default_ratio():
+    text = open(os.path.join(ROOT, "benches", "mirror_ratio.sp")).read()
+    (ratio,) = re.findall(r"^let ratio = (\S+)$", text, re.M)
+    assert float(ratio) == MIRROR["out_fingers"] / MIRROR["fingers"]
+
+
 def test_mirror_ratio_is_the_finger_ratio():
     figures = simulate("mirror_ratio")
-    # 4 fingers in the diode, 8 in the output, 20 uA in
-    assert figures["iout_ua"] == pytest.approx(40.0, rel=0.02)
-    assert figures["ratio_out"] == pytest.approx(8 / 4, rel=0.02)
-    assert figures["error_pct"] == pytest.approx(abs(figures["ratio_out"] / 2 - 1) * 100, abs=1e-6)
+    ratio = MIRROR["out_fingers"] / MIRROR["fingers"]
+    # 20 uA into the diode
+    assert figures["iout_ua"] == pytest.approx(20.0 * ratio, rel=0.02)
+    assert figures["ratio_out"] == pytest.approx(ratio, rel=0.02)
+    assert figures["error_pct"] == pytest.approx(abs(figures["ratio_out"] / ratio - 1) * 100, abs=1e-6)

@@ -1,5 +1,6 @@
 """The transistor primitives: finger plans, views, device records and bad input."""
 
+import json
 import os
 import shutil
 
@@ -82,6 +83,47 @@ def test_pair_bad_input(lacis, args, words):
     line = one_line_error(lacis("prim", "pair", *args))
     assert words in line
     assert listing(lacis.folder) == []
+
+
+def test_pair_named_cell_goes_to_its_own_folder(lacis):
+    result = lacis("prim", "pair", "--name", "pair_in")
+    assert result.returncode == 0, result.stderr
+    assert listing(lacis.folder / "build" / "pair_in") == ["pair_in.gds", "pair_in.lef", "pair_in.spice",
+                                                          "placement.json"]
+    assert ".subckt pair_in DA DB GA GB S VDD" in (lacis.folder / "build" / "pair_in" / "pair_in.spice").read_text()
+    layout = db.Layout()
+    layout.read(str(lacis.folder / "build" / "pair_in" / "pair_in.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["pair_in"]
+
+
+@pytest.mark.parametrize("name", ["2pair", "pair-in", "pair in", ""])
+def test_bad_cell_name(lacis, name):
+    line = one_line_error(lacis("prim", "pair", "--name", name))
+    assert f"cell name '{name}'" in line
+    assert listing(lacis.folder) == []
+
+
+def test_name_does_not_apply_to_unitcap(lacis):
+    line = one_line_error(lacis("prim", "unitcap", "--name", "cap"))
+    assert "--name does not apply to unitcap" in line
+
+
+# the least finger that holds three rails (abab: DA, S, DB) is 1.66 um; 1.655 is one grid step short
+@pytest.mark.parametrize("width, ok", [(1.655, False), (1.66, True)])
+def test_three_rails_need_the_least_width(lacis, width, ok):
+    result = lacis("prim", "pair", "--dev", "hv_nmos", "--fingers", "12", "--style", "abab", "--l", "0.45",
+                   "--w", str(width), "--out", "cell")
+    if ok:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert "finger width 1.655 um holds no 3 rails; use at least 1.66 um" in one_line_error(result)
+        assert listing(lacis.folder) == []
+
+
+def test_least_width_is_found_from_far_below():
+    row = pair.build_row("hv_nmos", 12, "abab", 1, 0.5, 0.45)
+    with pytest.raises(LacisError, match="use at least 1.66 um"):
+        row.rail_y()
 
 
 # mirror
@@ -178,6 +220,49 @@ def test_ring_bad_input(lacis):
     assert listing(lacis.folder) == ["junk.gds"]
 
 
+def test_ring_refuses_its_own_name_inside(lacis):
+    assert lacis("prim", "pair", "--name", "guard", "--out", "p").returncode == 0
+    line = one_line_error(lacis("prim", "ring", "--around", "p/guard.gds", "--name", "guard", "--out", "r"))
+    assert "holds a cell named guard" in line
+    assert lacis("prim", "ring", "--around", "p/guard.gds", "--name", "guard_ring", "--out", "r").returncode == 0
+    assert lacis("check", "ring", "r/guard_ring.gds").returncode == 0
+
+
+def test_ntap_ring_needs_a_tie_of_its_own(lacis):
+    assert lacis("prim", "pair", "--dev", "hv_pmos", "--out", "p").returncode == 0
+    line = one_line_error(lacis("prim", "ring", "--kind", "ntap", "--around", "p/pair.gds", "--out", "r"))
+    assert "pair already has a port VDD, which the ring does not reach" in line
+    assert listing(lacis.folder) == ["p"]
+    result = lacis("prim", "ring", "--kind", "ntap", "--around", "p/pair.gds", "--net", "VDDR", "--out", "r")
+    assert result.returncode == 0, result.stderr
+    assert (lacis.folder / "r" / "ring.spice").read_text().splitlines()[1].endswith(" VDD VDDR")
+
+
+def test_ptap_ring_joins_the_cells_substrate(lacis):
+    assert lacis("prim", "pair", "--dev", "hv_nmos", "--out", "p").returncode == 0
+    line = one_line_error(lacis("prim", "ring", "--around", "p/pair.gds", "--net", "SUB", "--out", "r"))
+    assert "the substrate joins a ptap ring to VSS of pair; its tie cannot be named SUB" in line
+    assert listing(lacis.folder) == ["p"]
+    assert lacis("prim", "ring", "--around", "p/pair.gds", "--out", "r").returncode == 0
+    assert (lacis.folder / "r" / "ring.spice").read_text().splitlines()[1].endswith(" S VSS")
+    # a second ptap ring outside the first joins the same net
+    assert lacis("prim", "ring", "--around", "r/ring.gds", "--name", "ring2", "--out", "r2").returncode == 0
+    assert "VSS" in json.loads((lacis.folder / "r2" / "placement.json").read_text())["ports"]
+
+
+def test_ptap_ring_around_an_array_without_ties(lacis):
+    assert lacis("tile", "cdac", "--bits", "3", "--diff", "--out", "c").returncode == 0
+    line = one_line_error(lacis("prim", "ring", "--around", "c/cdac3.gds", "--out", "r"))
+    assert "cdac3 already has a port VSS" in line
+    line = one_line_error(lacis("prim", "ring", "--around", "c/cdac3.gds", "--name", "cmim", "--net", "SUB",
+                                "--out", "r"))
+    assert "holds a cell named cmim" in line
+    assert listing(lacis.folder) == ["c"]
+    result = lacis("prim", "ring", "--around", "c/cdac3.gds", "--net", "SUB", "--out", "r")
+    assert result.returncode == 0, result.stderr
+    assert (lacis.folder / "r" / "ring.spice").read_text().splitlines()[1].endswith(" VSS SUB")
+
+
 def test_ring_needs_the_cells_record(lacis):
     assert lacis("prim", "mirror", "--out", "m").returncode == 0
     os.remove(lacis.folder / "m" / "placement.json")
@@ -197,6 +282,8 @@ BAD_DEVICE_RECORDS = [
     ("devices_record_nokit.json", "kit 'nokit' is not installed"),
     ("devices_record_model_lv.json", "unknown model 'sg13_lv_pmos'"),
     ("devices_record_no_gate.json", "missing 'g'"),
+    ("devices_record_ring_wtap.json", "unknown ring kind 'wtap'"),
+    ("devices_record_ring_tie_not_port.json", "tie 'SUB' is not a port"),
 ]
 
 

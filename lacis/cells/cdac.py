@@ -163,8 +163,13 @@ def check_record(rec):
     if (rec["rows"], rec["cols"]) != (rows + 2 * dummies, cols + 2 * dummies):
         raise LacisError(f"placement record {name}: {rec['rows']} x {rec['cols']} sites, but {bits} bits with "
                          f"{dummies} dummy rings need {rows + 2 * dummies} x {cols + 2 * dummies}")
-    if rec["ports"] != ports(bits, dummies):
-        raise LacisError(f"placement record {name}: ports are not {' '.join(ports(bits, dummies))}")
+    # a guard ring around the array adds its tie
+    expected = ports(bits, dummies)
+    for ring in rec.get("rings", []):
+        if ring["net"] not in expected:
+            expected = expected + [ring["net"]]
+    if rec["ports"] != expected:
+        raise LacisError(f"placement record {name}: ports are not {' '.join(expected)}")
     if len(rec["units"]) != rec["rows"] * rec["cols"]:
         raise LacisError(f"placement record {name}: {len(rec['units'])} units on {rec['rows'] * rec['cols']} sites")
     counts = {}

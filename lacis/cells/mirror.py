@@ -73,10 +73,11 @@ def build_record(dev=MIRROR["dev"], fingers=MIRROR["fingers"], out_fingers=MIRRO
 
 
 def generate(out_dir, dev=MIRROR["dev"], fingers=MIRROR["fingers"], out_fingers=MIRROR["out_fingers"],
-             dummies=MIRROR["dummies"], width=MIRROR["w"], length=MIRROR["l"], kit_name=kit.DEFAULT_KIT):
+             dummies=MIRROR["dummies"], width=MIRROR["w"], length=MIRROR["l"], kit_name=kit.DEFAULT_KIT, name=NAME):
     """Write placement.json, mirror.gds, mirror.lef and mirror.spice into out_dir."""
     rec = build_record(dev, fingers, out_fingers, dummies, width, length, kit_name)
-    drawing = prim.new_drawing(NAME, kit_name)
+    rec["cell"] = prim.check_name(name)
+    drawing = prim.new_drawing(name, kit_name)
     rail = bulk_net(dev)
     row = build_row(dev, fingers, out_fingers, dummies, width, length)
     drawn, box = draw_guarded(drawing, row, rail)

@@ -93,10 +93,11 @@ def build_record(dev=PAIR["dev"], fingers=PAIR["fingers"], style=PAIR["style"], 
 
 
 def generate(out_dir, dev=PAIR["dev"], fingers=PAIR["fingers"], style=PAIR["style"], dummies=PAIR["dummies"],
-             width=PAIR["w"], length=PAIR["l"], kit_name=kit.DEFAULT_KIT):
+             width=PAIR["w"], length=PAIR["l"], kit_name=kit.DEFAULT_KIT, name=NAME):
     """Write placement.json, pair.gds, pair.lef and pair.spice into out_dir."""
     rec = build_record(dev, fingers, style, dummies, width, length, kit_name)
-    drawing = prim.new_drawing(NAME, kit_name)
+    rec["cell"] = prim.check_name(name)
+    drawing = prim.new_drawing(name, kit_name)
     row = build_row(dev, fingers, style, dummies, width, length)
     drawn, box = draw_guarded(drawing, row, bulk_net(dev))
     pins(drawing, drawn, {"DA", "DB", "GA", "GB", "S"})

@@ -6,6 +6,7 @@ import os
 import klayout.db as db
 
 from .. import kit, mos, prim, record
+from ..devices import MODELS
 from ..errors import LacisError
 
 NAME = "ring"
@@ -25,7 +26,7 @@ def check_options(kind, around, net):
         raise LacisError(f"ring net '{net}' is not a plain name")
 
 
-def read_cell(around):
+def read_cell(around, name):
     """The file's single top cell, in a layout of its own."""
     layout = db.Layout()
     try:
@@ -35,9 +36,35 @@ def read_cell(around):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise LacisError(f"{around} has {len(tops)} top cells; the ring surrounds one")
-    if tops[0].name == NAME:
-        raise LacisError(f"{around} holds a cell named {NAME}, the name of the ring cell itself")
+    if layout.has_cell(name):
+        raise LacisError(f"{around} holds a cell named {name}, the name of the ring cell itself; choose another --name")
     return layout, tops[0]
+
+
+def substrate_nets(rec):
+    """Nets that the cell ties to the p substrate: NMOS bulks and the ties of its own ptap rings."""
+    nets = {device["b"] for device in rec.get("devices", []) if device["model"] == MODELS["hv_nmos"]}
+    nets |= {ring["net"] for ring in rec.get("rings", []) if ring["kind"] == "ptap"}
+    return nets
+
+
+def ring_net(kind, net, inner):
+    """The ring's tie. A ptap ring shares the substrate with the cell's own ties, so it takes their net.
+    Any other ring is not wired to the cell and needs a name of its own."""
+    substrate = substrate_nets(inner)
+    if kind == "ptap" and len(substrate) > 1:
+        raise LacisError(f"{inner['cell']} ties the substrate to {' and '.join(sorted(substrate))}")
+    if kind == "ptap" and substrate:
+        (joined,) = substrate
+        if net is not None and net != joined:
+            raise LacisError(f"the substrate joins a ptap ring to {joined} of {inner['cell']}; "
+                             f"its tie cannot be named {net}")
+        return joined
+    net = net or DEFAULT_NET[kind]
+    if net in inner["ports"]:
+        raise LacisError(f"{inner['cell']} already has a port {net}, which the ring does not reach; "
+                         f"give the ring's tie another name with --net")
+    return net
 
 
 def inner_record(around, cell_name):
@@ -73,16 +100,17 @@ def copy_pins(drawing, source, cell):
             iterator.next()
 
 
-def generate(out_dir, kind=None, around=None, net=None, kit_name=kit.DEFAULT_KIT):
+def generate(out_dir, kind=None, around=None, net=None, kit_name=kit.DEFAULT_KIT, name=NAME):
     """Write placement.json, ring.gds, ring.lef and ring.spice into out_dir."""
     kind = kind or "ptap"
     check_options(kind, around, net)
-    net = net or DEFAULT_NET[kind]
-    source, cell = read_cell(around)
+    prim.check_name(name)
+    source, cell = read_cell(around, name)
     inner = inner_record(around, cell.name)
     kit.check_kit(inner["kit"])
+    net = ring_net(kind, net, inner)
 
-    drawing = prim.new_drawing(NAME, kit_name)
+    drawing = prim.new_drawing(name, kit_name)
     drawing.layout.read(around)
     child = drawing.layout.cell(cell.name)
     drawing.top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
@@ -106,9 +134,10 @@ def generate(out_dir, kind=None, around=None, net=None, kit_name=kit.DEFAULT_KIT
         drawing.rect("ThickGateOx", *box)
 
     rec = copy.deepcopy(inner)
-    rec["cell"] = NAME
+    rec["cell"] = name
     rec["kit"] = kit_name
     if net not in rec["ports"]:
         rec["ports"].append(net)
-    rec["ring"] = {"kind": kind, "net": net, "around": inner["cell"], "spacing": SPACING[kind]}
+    rec["rings"] = inner.get("rings", []) + [{"kind": kind, "net": net, "around": inner["cell"],
+                                              "spacing": SPACING[kind]}]
     return prim.write_views(drawing, rec, box, out_dir)

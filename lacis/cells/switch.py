@@ -72,10 +72,11 @@ def build_record(fingers=SWITCH["fingers"], wn=SWITCH["wn"], ln=SWITCH["ln"], wp
 
 
 def generate(out_dir, fingers=SWITCH["fingers"], wn=SWITCH["wn"], ln=SWITCH["ln"], wp=SWITCH["wp"],
-             lp=SWITCH["lp"], kit_name=kit.DEFAULT_KIT):
+             lp=SWITCH["lp"], kit_name=kit.DEFAULT_KIT, name=NAME):
     """Write placement.json, switch.gds, switch.lef and switch.spice into out_dir."""
     rec = build_record(fingers, wn, ln, wp, lp, kit_name)
-    drawing = prim.new_drawing(NAME, kit_name)
+    rec["cell"] = prim.check_name(name)
+    drawing = prim.new_drawing(name, kit_name)
 
     # NMOS in a ptap ring below, PMOS in an ntap ring and NWell above
     nrow = build_row("hv_nmos", wn, ln, fingers, "CK", "CKB")

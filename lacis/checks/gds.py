@@ -24,7 +24,9 @@ def load(path, cell_name, layers):
         if start[:2] == b"\x1f\x8b":
             with gzip.open(path, "rb") as handle:
                 start = handle.read(len(GDS_HEADER))
-    except (OSError, EOFError):
+    except OSError as err:
+        raise LacisError(f"{path}: cannot be read: {err.strerror or err}") from None
+    except EOFError:
         start = b""
     if start != GDS_HEADER:
         raise LacisError(f"{path}: not a GDS file")

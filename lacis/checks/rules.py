@@ -5,6 +5,7 @@ import math
 import klayout.db as db
 
 from .. import kit
+from ..errors import LacisError
 from . import gds
 
 LATCHUP_LIMIT = 20.0
@@ -295,6 +296,10 @@ def spacing(layout, cell, rule):
 
 def run(gds_path, cell_name=None):
     layout, cell = load(gds_path, cell_name)
+    # an empty cell, or one on another kit's layer numbers, gives the rules nothing to judge
+    if all(drawn(layout, cell, name).is_empty() for name in USED):
+        raise LacisError(f"{gds_path}: {cell.name} has no shapes on any layer that the rules judge "
+                         f"({', '.join(USED)})")
     results = [latchup(layout, cell)] + [spacing(layout, cell, rule) for rule in SPACING]
     for lines, _ in results:
         for line in lines:

@@ -67,6 +67,10 @@ def main():
     variant(devices, "devices_record_nokit.json", lambda r: r.update(kit="nokit"))
     variant(devices, "devices_record_model_lv.json", lambda r: r["devices"][0].update(model="sg13_lv_pmos"))
     variant(devices, "devices_record_no_gate.json", lambda r: r["devices"][0].pop("g"))
+    variant(devices, "devices_record_ring_wtap.json",
+            lambda r: r.update(rings=[{"kind": "wtap", "net": "VDD", "around": "pair", "spacing": 1.0}]))
+    variant(devices, "devices_record_ring_tie_not_port.json",
+            lambda r: r.update(rings=[{"kind": "ptap", "net": "SUB", "around": "pair", "spacing": 1.0}]))
 
     # cut off half way
     text = open(os.path.join(HERE, "record_good.json")).read()

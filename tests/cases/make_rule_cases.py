@@ -128,6 +128,21 @@ def pfet_in_well(layout, cell):
 
 # files with more than one cell, or none
 
+def stepped(near_first):
+    """A narrow neighbour in two steps beside one wide line: 0.205 um over one run, 0.215 um over the next."""
+    def paint(layout, cell):
+        draw(layout, cell, "Metal1", 0, 0, 0.31, 4.0)
+        spaces = (0.205, 0.215) if near_first else (0.215, 0.205)
+        for k, space in enumerate(spaces):
+            draw(layout, cell, "Metal1", 0.31 + space, 1 + k * 1.01, 0.31 + space + 0.2, 1 + (k + 1) * 1.01)
+    return paint
+
+
+def other_layers(layout, cell):
+    layout_index = layout.layer(200, 0)
+    cell.shapes(layout_index).insert(db.DBox(0, 0, 10, 10))
+
+
 def in_child(folder):
     layout = new_layout()
     top = layout.create_cell("m1e_in_child")
@@ -161,6 +176,9 @@ def main(folder):
     single(folder, "m1e_wide_pair", wide_pair)
     single(folder, "m1e_notch", notch)
     single(folder, "m1e_pin_only", pin_only)
+    single(folder, "m1e_run_100", beside("Metal1", 0.31, 0.215, 1.0, 0.2))
+    single(folder, "m1e_near_first", stepped(near_first=True))
+    single(folder, "m1e_near_last", stepped(near_first=False))
 
     # M2.e to M5.e
     for n in range(2, 6):
@@ -168,17 +186,27 @@ def main(folder):
         single(folder, f"m{n}e_past", beside(layer, 0.40, 0.235, 1.01, 0.2))
         single(folder, f"m{n}e_width_039", beside(layer, 0.39, 0.235, 1.01, 0.2))
         single(folder, f"m{n}e_space_024", beside(layer, 0.40, 0.24, 1.01, 0.2))
+        single(folder, f"m{n}e_run_099", beside(layer, 0.40, 0.235, 0.99, 0.2))
+        single(folder, f"m{n}e_run_100", beside(layer, 0.40, 0.235, 1.0, 0.2))
 
     # Mn.f
-    for n in (1, 5):
+    for n in range(1, 6):
         layer = f"Metal{n}"
         single(folder, f"m{n}f_past", beside(layer, 10.1, 0.59, 10.1, 1.0))
         single(folder, f"m{n}f_space_060", beside(layer, 10.1, 0.6, 10.1, 1.0))
+        single(folder, f"m{n}f_width_100", beside(layer, 10.0, 0.59, 10.1, 1.0))
+        single(folder, f"m{n}f_run_100", beside(layer, 10.1, 0.59, 10.0, 1.0))
 
     # TM2.bR
     single(folder, "tm2br_past", beside("TopMetal2", 5.1, 4.95, 50.5, 2.0))
     single(folder, "tm2br_space_500", beside("TopMetal2", 5.1, 5.0, 50.5, 2.0))
     single(folder, "tm2br_run_495", beside("TopMetal2", 5.1, 4.95, 49.5, 2.0))
+    single(folder, "tm2br_width_500", beside("TopMetal2", 5.0, 4.95, 50.5, 2.0))
+    single(folder, "tm2br_run_500", beside("TopMetal2", 5.1, 4.95, 50.0, 2.0))
+
+    # nothing to judge
+    single(folder, "empty_cell", lambda layout, cell: None)
+    single(folder, "other_layers", other_layers)
 
     # LU.b
     single(folder, "lub_19_9", one_area(19.9))

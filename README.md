@@ -56,17 +56,17 @@ signoff run signoff/sar8.toml    # the converter core
 |---|---|
 | `lacis prim unitcap [--side 2.6] [--kit ihp-sg13g2] [--out build/unitcap]` | `placement.json`, `unitcap.gds`, `unitcap.lef` |
 | `lacis tile cdac --bits 8 --diff [--placement cc] [--dummies 1] [--side 2.6] [--kit ihp-sg13g2] [--out build/cdac8]` | `placement.json`, `cdac8.spice`, `cdac8.gds`, `cdac8.lef`, `weightmap.json` (each bit and side: unit positions, count, centroid), `map.txt` |
-| `lacis prim pair [--dev hv_pmos] [--fingers 8] [--style abba] [--dummies 2] [--w 2.0] [--l 0.5] [--out build/pair]` | `placement.json` (the device record), `pair.gds`, `pair.lef`, `pair.spice` |
+| `lacis prim pair [--dev hv_pmos] [--fingers 8] [--style abba] [--dummies 2] [--w 2.0] [--l 0.5] [--name pair] [--out build/NAME]` | `placement.json` (the device record), `pair.gds`, `pair.lef`, `pair.spice` |
 | `lacis prim mirror [--dev hv_nmos] [--fingers 4] [--out-fingers 8] [--dummies 2] [--w 2.0] [--l 1.0]` | the same four files for `mirror` |
 | `lacis prim switch [--fingers 4]` | the same four files for `switch` |
-| `lacis prim ring --around CELL.gds [--kind ptap] [--net VSS] [--out build/ring]` | the same four files for `ring`, the cell inside a closed guard ring |
+| `lacis prim ring --around CELL.gds [--kind ptap] [--net VSS] [--name ring] [--out build/NAME]` | the same four files for `ring`, the cell inside a closed guard ring |
 | `lacis check ring CELL.gds [--cell NAME]` | a line for every ptap and ntap ring (diffusion and Metal1 closed, contacts); exit 1 on an open or missing ring |
 | `lacis check rules CELL.gds [--cell NAME]` | our own LU.b and wide-metal spacing measurement; exit 1 on a violation |
 | `lacis net FOLDER_OR_RECORD [--out FILE]` | `CELL.spice`, the schematic netlist, written from the placement or device record |
 
 A bad input (an unknown cell, a unit side under the kit's minimum, bits outside 2 to 12, an unknown placement, a negative dummy count, a kit that is not installed, a missing or garbled placement record) ends with one line on stderr and exit status 2, and writes nothing. A build is written into a temporary folder first and moved into place only when every view was written, so a failed run leaves an earlier build as it was.
 
-Every cell is written into a folder of its own, `build/CELL/` by default, so `lacis prim pair` writes `build/pair/pair.gds` and its other views beside it. `lacis prim` refuses an option that does not apply to the cell, and for the transistor cells an unknown device, fingers that the style cannot place (zero, odd, or not a multiple of 4 where two devices must share a centroid), a negative dummy count, a size under the kit's minimum, a missing `--around` file or a cell without a lacis record beside it. Default device sizes are kept in `lacis/devices.py`.
+Every cell is written into a folder of its own, `build/CELL/` by default, so `lacis prim pair` writes `build/pair/pair.gds` and its other views beside it. `lacis prim` refuses an option that does not apply to the cell, and for the transistor cells an unknown device, fingers that the style cannot place (zero, odd, or not a multiple of 4 where two devices must share a centroid), a negative dummy count, a size under the kit's minimum, a missing `--around` file or a cell without a lacis record beside it. A ring's tie that would share a name with a port of the cell inside is refused, because the ring is not wired to it; a ptap ring takes the net of the cell's own substrate ties instead. `--name` gives the pair, mirror, switch or ring cell another name, and the default folder follows it. Default device sizes are kept in `lacis/devices.py`.
 
 `lacis tile cdac` compiles differential arrays of 2 to 12 bits with a common-centroid placement (`cc`, the only one so far) and 0 to 4 dummy rings. Single-ended arrays are not built yet, so `--diff` is required.
 
@@ -86,6 +86,8 @@ Magic's extraction of `cdac8` (`signoff extract signoff/sar8.toml cdac8`, 324 cm
 
 `make arrays` compiles other sizes (2, 3, 4 with no dummy ring, 5, 6 with two rings, and 10 bits) and runs drc, lvs and lef of `signoff/arrays.toml` on them, outside CI. All passed on 2026-12-24.
 
+`make variants` builds nine other options of the primitives (pairs in both styles and without dummies, a PMOS and an NMOS mirror, an 8-finger switch, rings of both kinds and a ring around a 3-bit array), runs the ring and rules checks on them and drc, lvs and lef of `signoff/variants.toml`, outside CI. All passed on 2026-12-24.
+
 ## Symbols
 
 `symbols/` holds an xschem symbol for each cell (unitcap, pair, mirror, switch, ring, cdac8). They are subcircuit symbols whose pins come out in the cell's port order, and they write no subcircuit body of their own, so include the cell's netlist from `views/` or `build/`. xschem's own library has a `devices/switch.sym`, which it searches first, so place ours as `symbols/switch.sym` with the project's root on `XSCHEM_USER_LIBRARY_PATH`.
@@ -97,7 +99,7 @@ Magic's extraction of `cdac8` (`signoff extract signoff/sar8.toml cdac8`, 324 cm
 | `lacis/` | the package and its command |
 | `lacis/cells/` | one generator a cell |
 | `benches/` | ngspice decks |
-| `signoff/` | `prims.toml`, `sar8.toml`, the locked limits, `pending`, and `arrays.toml` for `make arrays` |
+| `signoff/` | `prims.toml`, `sar8.toml`, the locked limits, `pending`, `arrays.toml` for `make arrays` and `variants.toml` for `make variants` |
 | `views/` | committed LEF and schematic netlists, which `signoff` compares with the ones just built |
 | `symbols/` | xschem symbols of every cell, pins in the netlist's port order |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/faults/` for planted-fault patches |
