@@ -1,7 +1,9 @@
 """Process kit access: layer numbers, the rules our generators draw to, and the kit's PCells."""
 
 import os
+import shutil
 import sys
+import tempfile
 
 from .errors import LacisError
 
@@ -101,10 +103,17 @@ def load_pcells(name=DEFAULT_KIT):
             raise LacisError(f"the kit's PCell library is missing: {folder}")
         if folder not in sys.path:
             sys.path.insert(0, folder)
+    # The library writes each preprocessed module to the temporary folder under a fixed name and
+    # deletes it after import, so two processes loading at once break each other. Give it a folder of its own.
+    private = tempfile.mkdtemp(prefix="lacis-pcells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
     try:
         import sg13g2_pycell_lib  # noqa: F401
     except Exception as err:  # the kit's import errors vary with its version
         raise LacisError(f"the kit's PCell library does not load: {err}") from None
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     _LOADED = True
 
 

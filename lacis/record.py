@@ -25,6 +25,16 @@ def locate(path):
     return path
 
 
+def _load(path, what):
+    """The JSON at path (or in the folder path), with a clear line for a file that is not JSON."""
+    path = locate(path)
+    try:
+        with open(path) as handle:
+            return path, json.load(handle)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
+        raise LacisError(f"{what} {path} is not readable JSON: {err}") from None
+
+
 def _need(mapping, key, kind, where, what="placement record"):
     if not isinstance(mapping, dict) or key not in mapping:
         raise LacisError(f"{what} {where}: missing '{key}'")
@@ -40,12 +50,7 @@ def _need(mapping, key, kind, where, what="placement record"):
 
 def read(path):
     """Read and check a placement record; any fault is one clear line."""
-    path = locate(path)
-    try:
-        with open(path) as handle:
-            record = json.load(handle)
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
-        raise LacisError(f"placement record {path} is not readable JSON: {err}") from None
+    path, record = _load(path, "placement record")
     where = os.path.basename(os.path.dirname(os.path.abspath(path))) or path
     if not isinstance(record, dict) or record.get("format") != FORMAT:
         raise LacisError(f"placement record {path}: format is not {FORMAT}")
@@ -117,12 +122,7 @@ TERMINALS = ("d", "g", "s", "b")
 
 def read_any(path):
     """Read a placement record or a device record."""
-    path = locate(path)
-    try:
-        with open(path) as handle:
-            head = json.load(handle)
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
-        raise LacisError(f"record {path} is not readable JSON: {err}") from None
+    path, head = _load(path, "record")
     if isinstance(head, dict) and head.get("format") == DEVICES_FORMAT:
         return read_devices(path)
     return read(path)
@@ -130,12 +130,7 @@ def read_any(path):
 
 def read_devices(path):
     """Read and check a device record; any fault is one clear line."""
-    path = locate(path)
-    try:
-        with open(path) as handle:
-            record = json.load(handle)
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as err:
-        raise LacisError(f"device record {path} is not readable JSON: {err}") from None
+    path, record = _load(path, DEVICE)
     where = os.path.basename(os.path.dirname(os.path.abspath(path))) or path
     if not isinstance(record, dict) or record.get("format") != DEVICES_FORMAT:
         raise LacisError(f"device record {path}: format is not {DEVICES_FORMAT}")

@@ -21,3 +21,11 @@ def lacis(tmp_path):
         return run_lacis(*args, cwd=tmp_path)
     call.folder = tmp_path
     return call
+
+
+def written_cases(factory, script):
+    """Run a case generator of tests/cases into a fresh temporary folder."""
+    folder = factory.mktemp(os.path.splitext(script)[0])
+    env = dict(os.environ, PYTHONPATH=ROOT)
+    subprocess.run([sys.executable, os.path.join(CASES, script), str(folder)], check=True, timeout=120, env=env)
+    return folder

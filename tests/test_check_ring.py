@@ -1,20 +1,13 @@
-import os
 import random
-import subprocess
-import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import written_cases
 
 
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ring_cases")
-    env = dict(os.environ, PYTHONPATH=ROOT)
-    subprocess.run([sys.executable, os.path.join(CASES, "make_ring_cases.py"), str(folder)],
-                   check=True, timeout=120, env=env)
-    return folder
+    return written_cases(tmp_path_factory, "make_ring_cases.py")
 
 
 def ring_lines(result):

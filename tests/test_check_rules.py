@@ -5,18 +5,14 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT, run_lacis
+from conftest import run_lacis, written_cases
 
 RULES = ["LU.b", "M1.e", "M2.e", "M3.e", "M4.e", "M5.e", "M1.f", "M2.f", "M3.f", "M4.f", "M5.f", "TM2.bR"]
 
 
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rule_cases")
-    env = dict(os.environ, PYTHONPATH=ROOT)
-    subprocess.run([sys.executable, os.path.join(CASES, "make_rule_cases.py"), str(folder)],
-                   check=True, timeout=120, env=env)
-    return folder
+    return written_cases(tmp_path_factory, "make_rule_cases.py")
 
 
 def check(folder, name, *args):

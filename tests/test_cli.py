@@ -1,6 +1,8 @@
 import json
 import os
 import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -193,3 +195,13 @@ def test_cases_are_what_their_generator_writes(tmp_path):
     for name in sorted(os.listdir(CASES)):
         if name.endswith(".json"):
             assert (copy / name).read_text() == open(os.path.join(CASES, name)).read(), name
+
+
+def test_kit_pcells_load_in_parallel(tmp_path):
+    # the kit's loader writes its modules to the temporary folder under fixed names
+    env = dict(os.environ, PYTHONPATH=ROOT)
+    runs = [subprocess.Popen([sys.executable, "-m", "lacis", "prim", "unitcap", "--out", f"u{k}"], cwd=tmp_path,
+                             env=env, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+            for k in range(6)]
+    errors = [run.communicate(timeout=300)[1] for run in runs]
+    assert [run.returncode for run in runs] == [0] * 6, errors

@@ -264,7 +264,8 @@ def test_ptap_ring_around_an_array_without_ties(lacis):
 
 
 def test_ring_needs_the_cells_record(lacis):
-    assert lacis("prim", "mirror", "--out", "m").returncode == 0
+    result = lacis("prim", "mirror", "--out", "m")
+    assert result.returncode == 0, result.stderr
     os.remove(lacis.folder / "m" / "placement.json")
     line = one_line_error(lacis("prim", "ring", "--around", "m/mirror.gds", "--out", "ring"))
     assert "no lacis record beside m/mirror.gds" in line
