@@ -29,3 +29,13 @@ def written_cases(factory, script):
     env = dict(os.environ, PYTHONPATH=ROOT)
     subprocess.run([sys.executable, os.path.join(CASES, script), str(folder)], check=True, timeout=120, env=env)
     return folder
+
+
+def one_line_error(result):
+    """A refused input: exit status 2, nothing on stdout and one line on stderr."""
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert result.stdout == ""
+    lines = [line for line in result.stderr.splitlines() if line.strip()]
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("lacis: error: ")
+    return lines[0]

@@ -2,7 +2,7 @@ import random
 
 import pytest
 
-from conftest import written_cases
+from conftest import one_line_error, written_cases
 
 
 @pytest.fixture(scope="module")
@@ -14,13 +14,6 @@ def ring_lines(result):
     return [line for line in result.stdout.splitlines() if " ring at " in line]
 
 
-def one_line_error(result):
-    assert result.returncode == 2
-    assert result.stdout == ""
-    lines = [line for line in result.stderr.splitlines() if line.strip()]
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("lacis: error: ")
-    return lines[0]
 
 
 def test_closed_ptap_ring(lacis, cases):

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import run_lacis, written_cases
+from conftest import one_line_error, run_lacis, written_cases
 
 RULES = ["LU.b", "M1.e", "M2.e", "M3.e", "M4.e", "M5.e", "M1.f", "M2.f", "M3.f", "M4.f", "M5.f", "TM2.bR"]
 
@@ -28,13 +28,6 @@ def check(folder, name, *args):
     return result.returncode, lines[:-len(RULES) - 1], summaries
 
 
-def one_line_error(result):
-    assert result.returncode == 2
-    assert result.stdout == ""
-    lines = [line for line in result.stderr.splitlines() if line.strip()]
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("lacis: error: ")
-    return lines[0]
 
 
 # wide-metal spacing

@@ -6,16 +6,9 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, one_line_error
 
 
-def one_line_error(result):
-    assert result.returncode != 0
-    lines = [line for line in result.stderr.splitlines() if line.strip()]
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("lacis: error: ")
-    assert "Traceback" not in result.stderr
-    return lines[0]
 
 
 def listing(folder):

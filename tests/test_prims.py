@@ -7,11 +7,11 @@ import shutil
 import klayout.db as db
 import pytest
 
-from conftest import CASES
+from conftest import CASES, one_line_error
 from lacis import devices, kit, prim
 from lacis.cells import mirror, pair, switch
 from lacis.errors import LacisError
-from test_cli import listing, one_line_error
+from test_cli import listing
 
 
 def gate_centroid(row, device):
