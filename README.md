@@ -31,7 +31,7 @@ make test                             # our own checks on every cell, then the t
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with `klayout` (klayout.db) and pytest | generators, the kit's SG13_dev PCells, our own checks, tests |
+| Python 3.11 with `klayout` (klayout.db), `psutil` and pytest | generators, the kit's SG13_dev PCells, our own checks, tests |
 | xschem | the cells' symbols in `symbols/`, netlisted by the tests |
 | IHP SG13G2 0.3.0 under `PDK_ROOT` | PCells, rule decks, the cornerMOShv and cornerCAP models |
 | ngspice 45 | benches |
@@ -39,7 +39,7 @@ make test                             # our own checks on every cell, then the t
 | `signoff` | the project's sign-off: DRC, LVS, PEX, LEF, the specification rows over corners, planted faults and the lock |
 | make, patch | the build, and the planted faults that `signoff` applies to a copy |
 
-The stack also names gdstk, NumPy, SciPy and matplotlib. They are not dependencies yet, because no code of lacis imports them so far. The layouts are drawn with klayout.db, which is the only standalone library that runs the kit's PCells. The linearity engine and the datasheet plots will add NumPy, SciPy and matplotlib when they land. OpenVAF comes with the Verilog-A view.
+The stack also names gdstk, NumPy, SciPy and matplotlib. They are not dependencies yet, because no code of lacis imports them so far. The layouts are drawn with klayout.db, which is the only standalone library that runs the kit's PCells. The kit's PCell library imports psutil while it loads, to read the names of the processes above it, and prints a warning on standard output for every module when psutil is missing, so psutil is a dependency of lacis too. The linearity engine and the datasheet plots will add NumPy, SciPy and matplotlib when they land. OpenVAF comes with the Verilog-A view.
 
 ## Sign-off
 
