@@ -130,12 +130,17 @@ BAD_CDAC_RECORDS = [
 ]
 
 
-@pytest.mark.parametrize("case, words", BAD_CDAC_RECORDS)
-def test_net_on_a_bad_array_record(lacis, case, words):
+def net_refuses(lacis, case):
+    """lacis net on a copy of a bad record: its one error line, and no netlist written."""
     shutil.copy(os.path.join(CASES, case), lacis.folder / "placement.json")
     line = one_line_error(lacis("net", "placement.json"))
-    assert words in line
     assert listing(lacis.folder) == ["placement.json"]
+    return line
+
+
+@pytest.mark.parametrize("case, words", BAD_CDAC_RECORDS)
+def test_net_on_a_bad_array_record(lacis, case, words):
+    assert words in net_refuses(lacis, case)
 
 
 def test_net_on_a_good_array_record(lacis):

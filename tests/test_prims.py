@@ -9,9 +9,16 @@ import pytest
 
 from conftest import CASES, one_line_error
 from lacis import devices, kit, prim
-from lacis.cells import mirror, pair, switch
+from lacis.cells import mirror, pair, ring, switch
 from lacis.errors import LacisError
-from test_cli import listing
+from test_cli import listing, net_refuses
+
+
+def refused(lacis, *args):
+    """The one error line of a refused command, which must have written nothing."""
+    line = one_line_error(lacis(*args))
+    assert listing(lacis.folder) == []
+    return line
 
 
 def gate_centroid(row, device):
@@ -80,9 +87,7 @@ def test_pair_command_writes_its_views(lacis):
     (["--side", "2.6"], "--side does not apply to pair"),
 ])
 def test_pair_bad_input(lacis, args, words):
-    line = one_line_error(lacis("prim", "pair", *args))
-    assert words in line
-    assert listing(lacis.folder) == []
+    assert words in refused(lacis, "prim", "pair", *args)
 
 
 def test_pair_named_cell_goes_to_its_own_folder(lacis):
@@ -98,14 +103,11 @@ def test_pair_named_cell_goes_to_its_own_folder(lacis):
 
 @pytest.mark.parametrize("name", ["2pair", "pair-in", "pair in", ""])
 def test_bad_cell_name(lacis, name):
-    line = one_line_error(lacis("prim", "pair", "--name", name))
-    assert f"cell name '{name}'" in line
-    assert listing(lacis.folder) == []
+    assert f"cell name '{name}'" in refused(lacis, "prim", "pair", "--name", name)
 
 
 def test_name_does_not_apply_to_unitcap(lacis):
-    line = one_line_error(lacis("prim", "unitcap", "--name", "cap"))
-    assert "--name does not apply to unitcap" in line
+    assert "--name does not apply to unitcap" in refused(lacis, "prim", "unitcap", "--name", "cap")
 
 
 # the least finger that holds three rails (abab: DA, S, DB) is 1.66 um; 1.655 is one grid step short
@@ -151,9 +153,7 @@ def test_mirror_default_is_one_to_two():
     (["--style", "abba"], "--style does not apply to mirror"),
 ])
 def test_mirror_bad_input(lacis, args, words):
-    line = one_line_error(lacis("prim", "mirror", *args))
-    assert words in line
-    assert listing(lacis.folder) == []
+    assert words in refused(lacis, "prim", "mirror", *args)
 
 
 # switch
@@ -188,9 +188,7 @@ def test_switch_record_sizes():
     (["--dev", "hv_nmos"], "--dev does not apply to switch"),
 ])
 def test_switch_bad_input(lacis, args, words):
-    line = one_line_error(lacis("prim", "switch", *args))
-    assert words in line
-    assert listing(lacis.folder) == []
+    assert words in refused(lacis, "prim", "switch", *args)
 
 
 # ring
@@ -263,6 +261,24 @@ def test_ptap_ring_around_an_array_without_ties(lacis):
     assert (lacis.folder / "r" / "ring.spice").read_text().splitlines()[1].endswith(" VSS SUB")
 
 
+def test_ring_net_from_a_record_with_two_substrate_nets():
+    rec = pair.build_record(dev="hv_nmos")
+    rec["devices"][0]["b"] = "VSUB"
+    with pytest.raises(LacisError, match="pair ties the substrate to VSS and VSUB"):
+        ring.ring_net("ptap", None, rec)
+    # an ntap ring does not touch the substrate, so the two nets do not matter to it
+    assert ring.ring_net("ntap", None, rec) == "VDD"
+
+
+def test_ring_net_follows_an_inner_ptap_ring():
+    rec = pair.build_record(dev="hv_pmos")
+    rec["ports"].append("GND")
+    rec["rings"] = [{"kind": "ptap", "net": "GND", "around": "pair", "spacing": 1.0}]
+    assert ring.ring_net("ptap", None, rec) == "GND"
+    with pytest.raises(LacisError, match="joins a ptap ring to GND of pair"):
+        ring.ring_net("ptap", "VSS", rec)
+
+
 def test_ring_needs_the_cells_record(lacis):
     result = lacis("prim", "mirror", "--out", "m")
     assert result.returncode == 0, result.stderr
@@ -290,10 +306,7 @@ BAD_DEVICE_RECORDS = [
 
 @pytest.mark.parametrize("case, words", BAD_DEVICE_RECORDS)
 def test_net_on_a_bad_device_record(lacis, case, words):
-    shutil.copy(os.path.join(CASES, case), lacis.folder / "placement.json")
-    line = one_line_error(lacis("net", "placement.json"))
-    assert words in line
-    assert listing(lacis.folder) == ["placement.json"]
+    assert words in net_refuses(lacis, case)
 
 
 def test_good_device_record_gives_the_pair_netlist(lacis):
