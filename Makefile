@@ -19,6 +19,7 @@ install:
 		|| $(PYTHON) -m pip install -q --disable-pip-version-check -e "$(CURDIR)[test]"
 
 gds: $(foreach cell,$(PRIMS) $(ARRAYS),build/$(cell)/$(cell).gds build/$(cell)/$(cell).spice)
+gds: build/comparator/comparator.spice
 
 build/unitcap/unitcap.gds: lacis/*.py lacis/cells/unitcap.py
 	$(LACIS) prim unitcap --out build/unitcap
@@ -41,6 +42,16 @@ build/cdac8/cdac8.gds: lacis/*.py lacis/cells/cdac.py
 
 build/%.spice: build/%.gds
 	$(LACIS) net $(dir $@)
+
+# schematic netlists from xschem; its first line names the absolute path, which the committed views must not hold.
+# xschem can exit 1 with no netlist when HOME has no .xschem folder, so it gets one of its own.
+XSCHEM = HOME=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile schematics/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+build/comparator/comparator.spice: schematics/comparator.sch schematics/xschemrc
+	@mkdir -p build/xschem/.xschem build/xschem/out $(dir $@)
+	$(XSCHEM) -l build/xschem/comparator.log -o build/xschem/out $<
+	@test -s build/xschem/out/comparator.spice || { echo "xschem wrote no netlist for $<"; exit 1; }
+	sed '1s|^\*\* sch_path: .*|* comparator: netlisted by xschem from schematics/comparator.sch|' build/xschem/out/comparator.spice > $@
 
 # our own checks: guard rings closed, LU.b and wide-metal spacing
 checks: check-rings check-rules

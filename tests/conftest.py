@@ -39,3 +39,41 @@ def one_line_error(result):
     assert len(lines) == 1, result.stderr
     assert lines[0].startswith("lacis: error: ")
     return lines[0]
+
+
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
+# process, temperature and capacitor corner of the specification's corners
+CORNERS = {"tt": ("tt", 27, "typ"), "ss_cold": ("ss", -40, "wcs"), "ss_hot": ("ss", 85, "wcs"),
+           "ff_cold": ("ff", -40, "bcs"), "ff_hot": ("ff", 85, "bcs")}
+
+
+def run_deck(folder, deck, netlist, corner="tt", seed=None, timeout=300):
+    """Run a bench deck on a netlist in ngspice, with a header of the form signoff writes; return the result."""
+    process, temp, cap = CORNERS[corner]
+    tail = "_mismatch" if seed is not None else ""
+    header = [f"* {corner}" + (f" sample {seed}" if seed is not None else ""),
+              f".lib {MODELS}/cornerMOShv.lib mos_{process}{tail}",
+              f".lib {MODELS}/cornerCAP.lib cap_{cap}{tail}"]
+    if seed is not None:
+        header.append(f".option seed={seed}")
+    header += [f".temp {temp}", ".param vdd=3.3", f".include {netlist}"]
+    with open(deck) as handle:
+        body = handle.read().split("\n", 1)[1]
+    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
+    with open(os.path.join(PDK, "libs.tech", "ngspice", ".spiceinit")) as handle:
+        (folder / ".spiceinit").write_text(handle.read() + "\nset num_threads=1\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(PDK))
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                          timeout=timeout)
+
+
+def patched_copy(folder, source, patch):
+    """A copy of source in folder with a deliberate test bug from tests/cases applied."""
+    target = folder / os.path.basename(source)
+    with open(source) as handle:
+        target.write_text(handle.read())
+    result = subprocess.run(["patch", "-s", str(target), os.path.join(CASES, patch)], capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return target
