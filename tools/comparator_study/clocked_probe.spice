@@ -1,0 +1,46 @@
+.subckt comparator VINP VINN CLK EN OUTP OUTN VALID VDD VSS
+XICKP CLKB CLK VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XICKN CLKB CLK VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+VMSW VDD VDDSW 0
+XMSW TAIL CLKB VDDSW VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XMINP0 DP VINP TAIL VDD sg13_hv_pmos w=4u l=2u ng=1
+XMINP1 DP VINP TAIL VDD sg13_hv_pmos w=4u l=2u ng=1
+XMINP2 DP VINP TAIL VDD sg13_hv_pmos w=4u l=2u ng=1
+XMINP3 DP VINP TAIL VDD sg13_hv_pmos w=4u l=2u ng=1
+XMINN0 DN VINN TAIL VDD sg13_hv_pmos w=4u l=2u ng=1
+XMINN1 DN VINN TAIL VDD sg13_hv_pmos w=4u l=2u ng=1
+XMINN2 DN VINN TAIL VDD sg13_hv_pmos w=4u l=2u ng=1
+XMINN3 DN VINN TAIL VDD sg13_hv_pmos w=4u l=2u ng=1
+XMLPP OP ON DP VDD sg13_hv_pmos w=8u l=1u ng=1
+XMLPN ON OP DN VDD sg13_hv_pmos w=8u l=1u ng=1
+XMLNP OP ON VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+XMLNN ON OP VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+XMRDP DP CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMRDN DN CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMROP OP CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMRON ON CLKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XIOPP OPB OP VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XIOPN OPB OP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XIONP ONB ON VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XIONN ONB ON VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XNQPA OUTP ONB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XNQPB OUTP OUTN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XNQNA OUTP ONB NQX VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNQNB NQX OUTN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNQBPA OUTN OPB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XNQBPB OUTN OUTP VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XNQBNA OUTN OPB NQBX VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNQBNB NQBX OUTP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XOAP1 VA1 ONB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XOAP2 VX OUTN VA1 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XOAP3 VA2 OPB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XOAP4 VX OUTP VA2 VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XOAN1 VX ONB VN1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XOAN2 VX OUTN VN1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XOAN3 VN1 OPB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XOAN4 VN1 OUTP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XIV1P VXB VX VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XIV1N VXB VX VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XIV2P VALID VXB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XIV2N VALID VXB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+.ends comparator
