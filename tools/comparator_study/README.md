@@ -168,4 +168,4 @@ One offset sample of candidate A at tt (3 common modes, 2 end checks and 14 bise
 
 ## Files
 
-Netlists: `limited.spice`, `clocked.spice`, `limited_half.spice`, `clocked_half.spice`, `limited_probe.spice`, `clocked_probe.spice`. Scripts: `kit.py` (header and runner), `offset.py`, `summary.py`, `timing.py`, `bench.py`, `history.py`, `tables.py`. Job lists: `mc_jobs.txt`, `half_jobs.txt`, `time_jobs.txt`, `side_jobs.txt`, `cin_jobs.txt`, `history_jobs.txt`, `history_seed_jobs.txt`. Raw results: `mc.jsonl`, `half.jsonl`, `timing.jsonl`, `side.jsonl`, `cin.jsonl`, `history.jsonl`. Per-seed CSVs: `offsets_A.csv`, `offsets_B.csv`, `offsets_half_width.csv`. The scripts write every deck and its ngspice log under `runs/` (hand checks under `check/`), which are not kept in the repository. The study was run on 2026-12-25 in a copy of this folder. `gen.py` writes the candidate netlists (`python3 gen.py > limited.spice`, `python3 gen.py --variant clocked --latp 8,1,1 --latn 4,1,1 > clocked.spice`, and `--half-width` for the fault). The probe netlists are committed because their current sources were added to copies by hand.
+Netlists: `limited.spice`, `clocked.spice`, `limited_half.spice`, `clocked_half.spice`, `limited_probe.spice`, `clocked_probe.spice`. Scripts: `kit.py` (header and runner), `offset.py`, `summary.py`, `timing.py`, `bench.py`, `history.py`, `tables.py`. Job lists: `mc_jobs.txt`, `half_jobs.txt`, `time_jobs.txt`, `side_jobs.txt`, `cin_jobs.txt`, `history_jobs.txt`, `history_seed_jobs.txt`. Raw results: `mc.jsonl`, `half.jsonl`, `timing.jsonl`, `side.jsonl`, `cin.jsonl`, `history.jsonl`. Per-seed CSVs: `offsets_A.csv`, `offsets_B.csv`, `offsets_half_width.csv`. The scripts write every deck and its ngspice log under `runs/` (hand checks under `check/`), which are not kept in the repository. The study was run on 2026-12-25 in a copy of this folder. `gen.py` writes the candidate netlists (`python3 gen.py > limited.spice`, `python3 gen.py --variant clocked --latp 8,1,1 --latn 4,1,1 > clocked.spice`, and `--half-width` for the fault). The probe netlists are committed because they are gen.py's netlists with zero-volt sources added in series, which gen.py does not write.
