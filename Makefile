@@ -4,8 +4,8 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 LACIS = $(PYTHON) -m lacis
 PRIMS = unitcap pair mirror switch ring
-GUARDED = pair mirror switch ring
-CELLS = $(PRIMS) $(ARRAYS)
+GUARDED = pair mirror switch ring comparator
+CELLS = $(PRIMS) $(ARRAYS) comparator
 ARRAYS = cdac8
 
 .PHONY: all install gds checks check-rings check-rules lvs pex test bench arrays variants signoff datasheet clean
@@ -19,7 +19,7 @@ install:
 		|| $(PYTHON) -m pip install -q --disable-pip-version-check -e "$(CURDIR)[test]"
 
 gds: $(foreach cell,$(PRIMS) $(ARRAYS),build/$(cell)/$(cell).gds build/$(cell)/$(cell).spice)
-gds: build/comparator/comparator.spice
+gds: build/comparator/comparator.gds build/comparator/comparator.spice
 
 build/unitcap/unitcap.gds: lacis/*.py lacis/cells/unitcap.py
 	$(LACIS) prim unitcap --out build/unitcap
@@ -39,6 +39,10 @@ build/ring/ring.gds: build/pair/pair.gds lacis/cells/ring.py
 
 build/cdac8/cdac8.gds: lacis/*.py lacis/cells/cdac.py
 	$(LACIS) tile cdac --bits 8 --diff --placement cc --dummies 1 --out build/cdac8
+
+# the comparator's schematic netlist comes from xschem (below), not from its record
+build/comparator/comparator.gds: lacis/*.py lacis/cells/comparator.py
+	$(LACIS) cell comparator --out build/comparator
 
 build/%.spice: build/%.gds
 	$(LACIS) net $(dir $@)

@@ -82,6 +82,21 @@ def _tile(args):
     return 0
 
 
+CELLS = ("comparator",)
+
+
+def _cell(args):
+    if args.cell not in CELLS:
+        raise LacisError(f"unknown cell '{args.cell}'; lacis cell draws {', '.join(CELLS)}")
+    from .cells import comparator
+
+    kit.check_kit(args.kit)
+    out = args.out or os.path.join("build", args.cell)
+    _stage(out, lambda folder: comparator.generate(folder, args.kit))
+    print(f"{args.cell}: placement.json, {args.cell}.gds and {args.cell}.lef written to {out}")
+    return 0
+
+
 def _check(args):
     if args.what == "ring":
         from .checks import ring as check
@@ -145,6 +160,12 @@ def parser():
     tile.add_argument("--kit", default=kit.DEFAULT_KIT, help="process kit (default ihp-sg13g2)")
     tile.add_argument("--out", help="output folder (default build/cdacBITS)")
     tile.set_defaults(run=_tile)
+
+    cell = verbs.add_parser("cell", help="draw a block whose schematic netlist comes from xschem")
+    cell.add_argument("cell", help="cell to draw: " + ", ".join(CELLS))
+    cell.add_argument("--kit", default=kit.DEFAULT_KIT, help="process kit (default ihp-sg13g2)")
+    cell.add_argument("--out", help="output folder (default build/CELL)")
+    cell.set_defaults(run=_cell)
 
     check = verbs.add_parser("check", help="our own checks on a drawn cell")
     check.add_argument("what", choices=["ring", "rules"],

@@ -13,3 +13,23 @@ MIRROR = {"dev": "hv_nmos", "w": 2.0, "l": 1.0, "fingers": 4, "out_fingers": 8, 
 
 # sampling switch: NMOS and PMOS of four fingers each, dummies of half the width at both terminals
 SWITCH = {"wn": 1.0, "ln": 0.45, "wp": 2.0, "lp": 0.40, "fingers": 4}
+
+# comparator: PMOS-input StrongARM, each entry (w, l in um, fingers); logic gates use one finger each
+COMPARATOR = {
+    "pair": {"w": 4.0, "l": 2.0, "fingers": 4, "dummies": 2},
+    "tail": {"w": 4.0, "l": 2.0, "fingers": 10},
+    "switch": {"w": 4.0, "l": 0.45, "fingers": 1},
+    "ref": {"w": 4.0, "l": 2.0, "fingers": 1},
+    "dec": {"w": 4.0, "l": 2.0, "fingers": 3},
+    "res": {"w": 0.5, "l": 15.0, "fingers": 1},
+    "off": {"w": 0.5, "l": 0.4, "fingers": 1},
+    "latch_p": {"w": 4.0, "l": 0.45, "fingers": 1},
+    "latch_n": {"w": 2.0, "l": 0.45, "fingers": 1},
+    "reset": {"w": 1.0, "l": 0.45, "fingers": 1},
+    "inv_p": {"w": 1.0, "l": 0.4, "fingers": 1},
+    "inv_n": {"w": 0.5, "l": 0.45, "fingers": 1},
+    "nand_p": {"w": 1.0, "l": 0.4, "fingers": 1},
+    "nand_n": {"w": 1.0, "l": 0.45, "fingers": 1},
+    "oai_p": {"w": 2.0, "l": 0.4, "fingers": 1},
+    "oai_n": {"w": 1.0, "l": 0.45, "fingers": 1},
+}

@@ -20,6 +20,7 @@ M1_END = 0.05                                 # Metal1 end cover of a contact or
 PAD_W = CONT + 2 * M1_END                     # gate pad and bus width
 RAIL_W = 0.30                                 # Metal2 rails stay under 0.39 um, below the wide-metal rules
 RAIL_SPACE = 0.24
+RAIL_LEAST = 0.50                             # a rail piece's length for the 0.144 um2 minimum area (M2.d)
 RAIL_MARGIN = 0.165                           # rail centre to the end of a contact column
 VIA2 = 0.19
 M3_W = 0.30
@@ -56,13 +57,17 @@ class Row:
     gates: list
     diffusions: list
     rails: list = field(default_factory=list)  # diffusion nets, bottom to top
+    bare: tuple = ()                          # diffusion nets left without a rail, wired by the cell
+    tracks: dict = None                       # net -> rail track; nets on one track share it side by side
 
     def __post_init__(self):
         if len(self.diffusions) != len(self.gates) + 1:
             raise LacisError("a row needs one diffusion more than it has gates")
         if not self.rails:
-            self.rails = sorted(set(self.diffusions))
-        missing = set(self.diffusions) - set(self.rails)
+            self.rails = sorted(set(self.diffusions) - set(self.bare))
+        if self.tracks is not None and set(self.tracks) != set(self.rails):
+            raise LacisError("every rail of a row with tracks needs exactly one track")
+        missing = set(self.diffusions) - set(self.rails) - set(self.bare)
         if missing:
             raise LacisError(f"row has diffusion nets without a rail: {', '.join(sorted(missing))}")
 
@@ -96,24 +101,33 @@ class Row:
         ys = self.contacts_y()
         return grid(ys[0] - CONT / 2 - M1_END), grid(ys[-1] + CONT / 2 + M1_END)
 
+    def _positions(self):
+        """Rail heights in use: one a rail, or one a track."""
+        if self.tracks is None:
+            return len(self.rails)
+        return max(self.tracks.values()) + 1
+
     def _rail_span(self):
         """Lowest rail centre and the step between rails."""
         low, high = self.column_y()
         low, high = low + RAIL_MARGIN, high - RAIL_MARGIN
-        count = len(self.rails)
+        count = self._positions()
         return low, high, (high - low) / (count - 1) if count > 1 else 0.0
 
     def _holds_rails(self):
-        return len(self.rails) == 1 or self._rail_span()[2] >= RAIL_W + RAIL_SPACE - 1e-9
+        return self._positions() <= 1 or self._rail_span()[2] >= RAIL_W + RAIL_SPACE - 1e-9
 
     def rail_y(self):
         """Rail centres, spread over the contact columns."""
         low, high, step = self._rail_span()
-        if len(self.rails) == 1:
-            return {self.rails[0]: grid((low + high) / 2)}
+        count = self._positions()
+        if count == 1:
+            return {net: grid((low + high) / 2) for net in self.rails}
         if not self._holds_rails():
-            raise LacisError(f"finger width {self.width:g} um holds no {len(self.rails)} rails; "
+            raise LacisError(f"finger width {self.width:g} um holds no {count} rails; "
                              f"use at least {self._least_width():g} um")
+        if self.tracks is not None:
+            return {net: grid(low + self.tracks[net] * step) for net in self.rails}
         return {net: grid(low + k * step) for k, net in enumerate(self.rails)}
 
     def _least_width(self):
@@ -121,7 +135,8 @@ class Row:
         width = self.width
         while True:
             width = grid(width + kit.GRID)
-            if Row(self.kind, width, self.length, self.gates, self.diffusions, list(self.rails))._holds_rails():
+            if Row(self.kind, width, self.length, self.gates, self.diffusions, list(self.rails), self.bare,
+                   self.tracks)._holds_rails():
                 return width
 
     def pad_y(self, side):
@@ -209,9 +224,12 @@ def draw_row(drawing, row, x0=0.0, y0=0.0, rail_reach=(0.6, 0.6)):
     left = row.column_x(0) - rail_reach[0]
     right = row.column_x(len(row.diffusions) - 1) + rail_reach[1]
     for net, y in rail_y.items():
-        rect("Metal2", left, y - RAIL_W / 2, right, y + RAIL_W / 2)
-        rails[net] = (x0 + left, y0 + y - RAIL_W / 2, x0 + right, y0 + y + RAIL_W / 2)
+        x1, x2 = _rail_ends(row, net, left, right)
+        rect("Metal2", x1, y - RAIL_W / 2, x2, y + RAIL_W / 2)
+        rails[net] = (x0 + x1, y0 + y - RAIL_W / 2, x0 + x2, y0 + y + RAIL_W / 2)
     for i, net in enumerate(row.diffusions):
+        if net not in rail_y:
+            continue
         x, y = row.column_x(i), rail_y[net]
         rect("Via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
 
@@ -248,6 +266,27 @@ def draw_row(drawing, row, x0=0.0, y0=0.0, rail_reach=(0.6, 0.6)):
     x2 = max(right, length)
     box = (x0 + x1, y0 + poly_low, x0 + x2, y0 + poly_high)
     return Drawn(rails, buses, box, (x0, y0, x0 + length, y0 + row.width))
+
+
+def _rail_ends(row, net, left, right):
+    """A rail spans the row; in a row with tracks it covers only its own columns (out to the row's end where
+    it holds the end column), so that nets with columns apart can share a track."""
+    if row.tracks is None:
+        return left, right
+    own = [i for i, diffusion in enumerate(row.diffusions) if diffusion == net]
+    last = len(row.diffusions) - 1
+    x1 = left if own[0] == 0 else row.column_x(own[0]) - COLUMN_W / 2
+    x2 = right if own[-1] == last else row.column_x(own[-1]) + COLUMN_W / 2
+    short = RAIL_LEAST - (x2 - x1)
+    if short > 0:
+        x1, x2 = x1 - short / 2, x2 + short / 2
+    for other, track in row.tracks.items():
+        if other == net or track != row.tracks[net]:
+            continue
+        columns = [row.column_x(i) for i, diffusion in enumerate(row.diffusions) if diffusion == other]
+        if any(x1 - RAIL_SPACE < x < x2 + RAIL_SPACE for x in columns):
+            raise LacisError(f"rails {net} and {other} share a track but their columns interleave")
+    return grid(x1), grid(x2)
 
 
 def _tie_column(row, net, first, last, side):
