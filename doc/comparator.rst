@@ -99,3 +99,32 @@ ff_hot     9.4              2.142           67.7
 =========  ===============  ==============  ===================
 
 The reference spreads from 0.73 to 1.51 times its tt value and the tail from 0.84 to 1.30 times. The tail stays below ten times the reference because the clock edge kicks BIAS up by 0.17 to 0.23 V through the tail device's gate capacitance, and the reference takes several nanoseconds to pull it back. With EN high for 200 ns the reference takes 2.06 pC from VDD, 6.8 pJ. In a conversion, EN needs to be high only from about 50 ns before the first strobe (BIAS is within 7 mV of its final value 50 ns after EN rises) to the last decision, about 150 ns in all, so the reference costs about 5 pJ a conversion, and eight decisions about 31 pJ.
+
+Layout
+------
+
+``lacis cell comparator`` draws the cell from the sizes in ``COMPARATOR`` of ``lacis/devices.py``. It writes the GDS, the LEF and a device record of what is drawn, but no netlist. The schematic netlist comes from ``schematics/comparator.sch`` through xschem, so LVS compares two independent descriptions. The schematic itself is written by ``schematics/make_comparator.py`` from its device table, one symbol for each finger, with the nets given by labels. A test checks that the committed schematic is what the script writes.
+
+The cell is 30.66 x 53.77 um and has three bands, each in its own guard ring, under one ThickGateOx:
+
+* the core PMOS in an ntap ring: the switch and the bias reference on top, the tail (10 fingers), the input pair, the latch PMOS,
+* the core NMOS (latch and resets), the 15 um bias NMOS and the logic NMOS in a ptap ring,
+* the logic PMOS in a second ntap ring, joined to the first on Metal3 at both sides.
+
+The StrongARM core, the output inverters and the NAND latch are drawn once for the left half and once more through an x-mirror, so that every P net and its N twin have the same geometry. The input pair is two rows, each holding half of one device in its left half and half of the other in its right half, so the pair has a common centroid in both x and y. Each device has 4 fingers of 4/2 um, and two dummy fingers close every row end. Where twin nets must cross the axis (DP and DN cross twice), each takes one Metal4 bridge. Magic extracts coupling out to 8 um, so a wire near DP, DN, OPB or ONB on one side only is matched by a short stub on the other. VINP and VINN are short Metal4 stubs at the pair, to keep the top plates' load small.
+
+The generator's test extracts the cell and compares the total capacitance of each twin pair, which must agree within 1 % or 0.05 fF, whichever is larger. In the extraction of 2026-12-25:
+
+===========  ==================  ===================
+Nets         Total (fF)          Difference
+===========  ==================  ===================
+VINP, VINN   7.234, 7.205        0.029 fF (0.40 %)
+DP, DN       6.8945, 6.8944      0.0001 fF
+OP, ON       8.534, 8.530        0.005 fF (0.05 %)
+OPB, ONB     7.298, 7.294        0.003 fF (0.04 %)
+OUTP, OUTN   7.579, 7.745        0.166 fF (2.15 %)
+===========  ==================  ===================
+
+OUTP and OUTN are not held to the limit. They leave the SR latch on different metals, and the OAI22 cannot be a mirror image, but the SR latch sits after the decision and does not set the offset.
+
+The logic gates, the resets, MRES and MOFF are drawn with one finger each, and the generator refuses other finger counts for them. Our own checks (``make checks``) find the three guard rings closed and the cell clean in LU.b and the wide-metal spacing rules, with the farthest N+ area 5.9 um from a substrate tie.
