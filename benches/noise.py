@@ -29,12 +29,21 @@ LOWEST = 1e3
 HIGHEST = 10e9
 
 # S-curve: levels half a predicted sigma apart, in a fixed shuffled order, so that the decision before each one
-# does not follow its level. CLK stays high until 7 ns after the turn-on, rounded up to the noise grid, and at
-# least 11.2 ns. VALID rose 4.4 ns after the turn-on at ss_hot on the schematic for a 1 uV input.
+# does not follow its level. 196 decisions give tran_over_ac to about 13 % (one sigma).
 LEVELS = 7
-DECISIONS = 32
+DECISIONS = 28
+# The first clock cycle from the DC point is slow (DP and DN reached the turn-on 9.8 ns after the edge at ss_cold
+# on the extracted netlist), so the noiseless settling run holds CLK high until 7 ns after that single-shot turn-on.
+# In the repeating clock VALID rose 3.3 to 6.6 ns after the edge at the five corners for inputs within 30 uV of the
+# threshold, about 0.5 ns later for each decade nearer to it. The S-curve's CLK stays high until 3.5 ns after VALID
+# rose at zero input, rounded up to the noise grid, which by that rate resolves inputs about 1 nV from the threshold.
 SETTLE = 7e-9
 SHORTEST = 11.2e-9
+MARGIN = 3.5e-9
+# The levels are centred on the threshold in the repeating clock, found on the last of three noiseless decisions.
+# At tt on the extracted netlist it lay at -0.17 mV, against +0.70 mV for a single decision from the DC point; a
+# second decision already read within 40 uV of a fifth at every corner.
+CYCLES = 3
 LOW = 3.2e-9
 # The clock's and the inputs' corners sit 50 ps off the noise grid of 0.4 ns: where two breakpoints
 # nearly coincide, ngspice stops on "Timestep too small" (it did at 12 ns on the extracted netlist).
@@ -82,20 +91,15 @@ wrdata spectrum.txt inoise_spectrum
 
 
 def timing_deck(header, netlist, vdd):
-    """T_int from a noiseless transient at zero input, both ends of the range, and the noiseless offset by bisection."""
+    """T_int from a noiseless transient at zero input, and both ends of the range."""
     lines = [f"stop when v(valid) > {0.9 * vdd:g}", "tran 20p 24n", f"meas tran edge when v(clk)={vdd / 2:g} rise=1",
              "let middle = (v(xdut.dp) + v(xdut.dn)) / 2", f"meas tran turn when middle={TURN_ON} rise=1",
              "meas tran start min_at middle from=$&edge to=$&turn",
              "let integration = turn - start", "echo bench integration $&integration",
              "let latch = turn - edge", "echo bench turn $&latch", "destroy all",
-             offset.ends_control((MIDDLE,), "bench end"),
-             f"let low = {-SPAN}", f"let high = {SPAN}", "let step = 0", f"while step < {STEPS}",
-             "let middle = (low + high) / 2", f"let plus = {MIDDLE} + middle / 2", f"let minus = {MIDDLE} - middle / 2",
-             "alter vp dc = $&plus", "alter vn dc = $&minus", f"tran {STEP:g} 24n", "let last = length(time) - 1",
-             "if v(outp)[last] > v(outn)[last]", "let high = middle", "else", "let low = middle", "end",
-             "destroy all", "let step = step + 1", "end", "let offset = (low + high) / 2", "echo bench offset $&offset"]
+             offset.ends_control((MIDDLE,), "bench end")]
     control = "\n".join(lines)
-    return f"""* noise bench: integration time and noiseless offset
+    return f"""* noise bench: integration time and both ends of the range
 {header_lines(header, netlist)}
 Vclk clk 0 pulse(0 {{vdd}} {EDGE:g} 100p 100p 30n 60n)
 Vp inp 0 {MIDDLE}
@@ -109,19 +113,60 @@ save v(clk) v(xdut.dp) v(xdut.dn) outp outn valid
 """
 
 
-def order():
-    sequence = [level for level in range(LEVELS) for _ in range(DECISIONS)]
+def clock(high):
+    return f"Vclk clk 0 pulse(0 {{vdd}} {EDGE:g} 100p 100p {high - 0.1e-9:g} {high + LOW:g})"
+
+
+def repeating_deck(title, header, netlist, high, control, saved):
+    return f"""* noise bench: {title}
+{header_lines(header, netlist)}
+{clock(high)}
+Vp inp 0 {MIDDLE}
+Vn inn 0 {MIDDLE}
+.option itl1=500 method=gear
+.control
+save {saved}
+{control}
+.endc
+.end
+"""
+
+
+def settle_deck(header, netlist, vdd, high):
+    """The time from the second CLK edge to VALID at 90 %, at zero input."""
+    second = EDGE + high + LOW
+    control = "\n".join([f"tran {STEP:g} {second + high:.6g} 0 {STEP:g}",
+                         f"meas tran valid when v(valid)={0.9 * vdd:g} rise=2",
+                         f"let settle = valid - {second:.6g}", "echo bench settle $&settle"])
+    return repeating_deck("settling in the repeating clock", header, netlist, high, control, "valid")
+
+
+def centre_deck(header, netlist, high):
+    """The threshold in the S-curve's repeating clock, by a noiseless bisection on the last of CYCLES decisions."""
+    end = EDGE + (CYCLES - 1) * (high + LOW) + high - 0.2e-9
+    lines = [f"let low = {-SPAN}", f"let high = {SPAN}", "let step = 0", f"while step < {STEPS}",
+             "let middle = (low + high) / 2", f"let plus = {MIDDLE} + middle / 2", f"let minus = {MIDDLE} - middle / 2",
+             "alter vp dc = $&plus", "alter vn dc = $&minus", f"tran {STEP:g} {end:.6g} 0 {STEP:g}",
+             "let last = length(time) - 1",
+             "if v(outp)[last] > v(outn)[last]", "let high = middle", "else", "let low = middle", "end",
+             "destroy all", "let step = step + 1", "end", "let centre = (low + high) / 2", "echo bench centre $&centre"]
+    return repeating_deck("threshold in the repeating clock", header, netlist, high, "\n".join(lines), "outp outn")
+
+
+def order(differences):
+    """The S-curve's inputs, each level DECISIONS times in a fixed shuffled order."""
+    sequence = [difference for difference in differences for _ in range(DECISIONS)]
     random.Random(SEED).shuffle(sequence)
     return sequence
 
 
-def scurve_deck(header, netlist, differences, amplitude, high):
+def scurve_deck(header, netlist, sequence, amplitude, high):
     """One transient with a repeating clock; each decision's input is set during the reset before it."""
-    sequence, period = order(), high + LOW
+    period = high + LOW
     points = {"p": [], "n": []}
-    for k, level in enumerate(sequence):
+    for k, difference in enumerate(sequence):
         for side, sign in (("p", 1), ("n", -1)):
-            value = f"{MIDDLE + sign * differences[level] / 2:.9g}"
+            value = f"{MIDDLE + sign * difference / 2:.9g}"
             if k:
                 start = (k - 1) * period + EDGE + high + 1e-9
                 points[side] += [f"{start:.6g} {points[side][-1].split()[1]}", f"{start + 0.1e-9:.6g} {value}"]
@@ -130,13 +175,14 @@ def scurve_deck(header, netlist, differences, amplitude, high):
     pwl = {side: "\n+ ".join(" ".join(values[i:i + 8]) for i in range(0, len(values), 8)) for side, values in points.items()}
     total = len(sequence) * period
     samples = []
-    for k, level in enumerate(sequence):
+    # the first decision starts from the DC point, where the threshold differs, so it is not recorded
+    for k, difference in enumerate(sequence[1:], 1):
         index = math.floor((EDGE + high - 0.2e-9 + k * period) / NOISE_STEP)
-        samples += [f"let difference = v(outp)[{index}] - v(outn)[{index}]", f"echo {differences[level]:.9g} $&difference >> decisions.txt"]
+        samples += [f"let difference = v(outp)[{index}] - v(outn)[{index}]", f"echo {difference:.9g} $&difference >> decisions.txt"]
     control = "\n".join(samples)
     return f"""* noise bench: S-curve with random noise at VINP
 {header_lines(header, netlist)}
-Vclk clk 0 pulse(0 {{vdd}} {EDGE:g} 100p 100p {high - 0.1e-9:g} {period:g})
+{clock(high)}
 Vnoise raw 0 dc 0 trrandom(2 {NOISE_STEP:g} 0 {amplitude:.6g} 0)
 Rnoise raw smooth 1k
 Cnoise smooth 0 {SMOOTHING / 1e3:g}
@@ -192,20 +238,30 @@ def main():
         print(f"noise: with CLK high the operating point is not the balanced one: DP {dp:.4g} V, DN {dn:.4g} V, OP {op:.4g} V, ON {on:.4g} V")
         return 0
 
-    # T_int, both ends of the range, the noiseless offset
+    # T_int, both ends of the range
     timing = simulate(folder, "timing", timing_deck(header, netlist, vdd))
     failed = offset.check_ends([row[1:] for row in timing if row[0] == "end"], vdd, (MIDDLE,))
     if failed:
         print(f"noise: {failed}")
         return 0
     rows = {row[0]: float(row[1]) for row in timing if row[0] != "end"}
-    if set(rows) != {"integration", "turn", "offset"}:
-        raise Refused(f"the timing run printed {sorted(rows)}, not the integration time, the turn-on and the offset")
-    integration, centre = rows["integration"], rows["offset"]
-    high = max(SHORTEST, math.ceil((rows["turn"] + SETTLE) / NOISE_STEP - 1e-6) * NOISE_STEP)
+    if set(rows) != {"integration", "turn"}:
+        raise Refused(f"the timing run printed {sorted(rows)}, not the integration time and the turn-on")
+    integration = rows["integration"]
     if not 0 < integration < 10e-9:
         print(f"noise: DP and DN took {integration * 1e9:.3g} ns from their lowest point to reach {TURN_ON} V")
         return 0
+
+    # CLK high time, then the threshold in the repeating clock
+    slow = max(SHORTEST, math.ceil((rows["turn"] + SETTLE) / NOISE_STEP - 1e-6) * NOISE_STEP)
+    rows = {row[0]: float(row[1]) for row in simulate(folder, "settle", settle_deck(header, netlist, vdd, slow))}
+    if set(rows) != {"settle"} or not 0 < rows["settle"] < slow:
+        raise Refused(f"the settling run printed {rows}, not a VALID rise within the second cycle")
+    high = math.ceil((rows["settle"] + MARGIN) / NOISE_STEP - 1e-6) * NOISE_STEP
+    rows = {row[0]: float(row[1]) for row in simulate(folder, "centre", centre_deck(header, netlist, high))}
+    if set(rows) != {"centre"}:
+        raise Refused(f"the centre run printed {sorted(rows)}, not the threshold")
+    centre = rows["centre"]
 
     bandwidth = 1 / (2 * integration)
     sigma = predicted(folder, bandwidth)
@@ -214,9 +270,9 @@ def main():
     amplitude = math.sqrt(white / (2 * NOISE_STEP))
     (folder / "prediction.txt").write_text(
         f"vdd = {vdd}\nsigma_predicted = {sigma:.9g}\nintegration_s = {integration:.6g}\nbandwidth_hz = {bandwidth:.6g}\n"
-        f"density_v2_per_hz = {white:.6g}\noffset_v = {centre:.6g}\n")
+        f"density_v2_per_hz = {white:.6g}\ncentre_v = {centre:.6g}\nclock_high_s = {high:.6g}\n")
     differences = [centre + (level - (LEVELS - 1) / 2) * sigma / 2 for level in range(LEVELS)]
-    simulate(folder, "scurve", scurve_deck(header, netlist, differences, amplitude, high))
+    simulate(folder, "scurve", scurve_deck(header, netlist, [centre] + order(differences), amplitude, high))
 
     found = noise_fit.figures(folder)
     found |= {"tint_ns": integration * 1e9, "density_nv": math.sqrt(white) * 1e9}

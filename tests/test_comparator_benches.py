@@ -195,6 +195,42 @@ def test_noise_bench_refuses_a_netlist_without_the_ports(netlist, tmp_path):
     assert line.startswith("noise: error: subcircuit comparator has ports")
 
 
+# the S-curve's centre
+
+def test_scurve_levels_are_shuffled_about_the_centre_after_one_unrecorded_decision():
+    import noise
+
+    differences = [1e-3 + k * 1e-4 for k in range(noise.LEVELS)]
+    sequence = noise.order(differences)
+    assert sorted(sequence) == sorted(differences * noise.DECISIONS)
+    assert sequence != sorted(sequence) and sequence == noise.order(differences)
+    deck = noise.scurve_deck("header.spice", "netlist.spice", [1e-3] + sequence, 1e-4, 8.4e-9)
+    recorded = re.findall(r"^echo (\S+) \$&difference >> decisions.txt$", deck, re.M)
+    assert [float(value) for value in recorded] == pytest.approx(sequence, abs=1e-12)
+    # the first recorded decision is read 0.2 ns before CLK falls in the second period
+    first = int(re.search(r"^let difference = v\(outp\)\[(\d+)\]", deck, re.M)[1])
+    assert first == math.floor((noise.EDGE + 2 * 8.4e-9 + noise.LOW - 0.2e-9) / noise.NOISE_STEP)
+
+
+def test_centre_follows_a_known_offset(netlist, tmp_path, monkeypatch):
+    """The repeating-clock bisection on the comparator and on the comparator with 1 mV in series with VINP."""
+    import noise
+
+    # a narrower bisection, 62.5 uV steps, to keep the test short
+    monkeypatch.setattr(noise, "SPAN", 0.008)
+    monkeypatch.setattr(noise, "STEPS", 8)
+    header = write_header(tmp_path)
+    found = []
+    for name, source in (("plain", netlist), ("shifted", shifted(tmp_path, netlist, 1))):
+        (tmp_path / f"{name}.sp").write_text(noise.centre_deck(header, source, 8.4e-9))
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, env=environment(tmp_path),
+                                capture_output=True, text=True, timeout=300)
+        found += [float(value) for value in re.findall(r"^bench centre (\S+)", result.stdout, re.M)]
+    assert len(found) == 2
+    assert abs(found[0]) < 1e-3
+    assert found[1] - found[0] == pytest.approx(-1e-3, abs=2 * 62.5e-6)
+
+
 # the S-curve fit
 
 def exact_curve(mu, sigma, spacing, trials, levels=7):
