@@ -128,3 +128,65 @@ OUTP, OUTN   7.579, 7.745        0.166 fF (2.15 %)
 OUTP and OUTN are not held to the limit. They leave the SR latch on different metals, and the OAI22 cannot be a mirror image, but the SR latch sits after the decision and does not set the offset.
 
 The logic gates, the resets, MRES and MOFF are drawn with one finger each, and the generator refuses other finger counts for them. Our own checks (``make checks``) find the three guard rings closed and the cell clean in LU.b and the wide-metal spacing rules, with the farthest N+ area 5.9 um from a substrate tie.
+
+Benches
+-------
+
+Three benches run on the extracted cell in ``signoff run signoff/sar8.toml``. Offset and noise are commands (``benches/offset.py``, ``benches/noise.py``), which check the netlist's ports first and write their own decks into the run folder. A comparator that fails one of their checks gets one line and no figure, so the row fails. A netlist without the comparator's ports, or an ngspice error, ends the run with one line on stderr and exit status 2.
+
+offset
+   At each of 0.83, 1.24 and 1.65 V of common mode, the bench first applies -256 mV and +256 mV and requires both decisions, with OUTP and OUTN within 10 % of the rails and VALID going from under 10 % to over 90 % of VDD. It then bisects over +-256 mV in 14 steps (31 uV). Each step is one transient from the DC point, with CLK rising at 1 ns, that stops when VALID passes 90 % of VDD or at 24 ns. The DC point is the end of a long reset, with TAIL run down, so these are the slowest decisions the comparator makes (VALID up to 12.6 ns after the edge at ss_cold). It prints ``drift_lsb`` (largest minus smallest offset), ``abs_lsb`` (the offset at 1.24 V) and the three offsets in mV. The runs use ``reltol=1e-4``, because at the default about one sample in 30 stopped on "Timestep too small" at BIAS during regeneration.
+
+noise
+   ``.noise`` at the balanced operating point (CLK high, both inputs at 1.24 V) gives the input-referred density at ``v(xdut.dp, xdut.dn)``. The bench checks that the DC point is balanced, because the density means nothing on one of the latched points. A noiseless transient gives the integration time T_int, from the lowest point of the DP and DN common mode after the clock edge to its crossing of 1.0 V, the latch PMOS threshold with its body bias. The prediction is the density integrated up to B = 1/(2 T_int). The S-curve is one transient of 196 decisions, 28 at each of 7 levels half a predicted sigma apart, in a fixed shuffled order, with a Gaussian random source of the same density on VINP. The levels are centred on the threshold that a noiseless bisection finds in the same running clock, because the threshold from a fresh DC start lies up to two sigma away. A maximum-likelihood fit of a Gaussian CDF gives ``sigma_lsb``, and ``tran_over_ac`` is the fitted sigma over the prediction. The source is ``trrandom`` with the header's seed, smoothed by a 0.1 ns RC, because ``trnoise`` drew a new sequence on every run whatever the seed. With 196 decisions the fit scatters by about 12.5 % (one sigma) around the true ratio.
+
+valid_order
+   Three decisions, 0, 1 and 0, with the input stepping during each reset and 10 fF on every output. It checks the three decisions and that VALID falls during reset, and prints the time from the later SR output reaching 90 % of its swing to VALID crossing mid-supply, for both changes, and the smaller as ``margin_ps``. Our own row ``valid_order`` in ``signoff/sar8.toml`` holds it above 0 ps at all five corners. Each evaluate phase is 20 ns, because the first decision starts from the DC point.
+
+Tests
+-----
+
+``tests/test_comparator_benches.py`` runs both benches outside signoff on the schematic and on patched copies of it. A patch from ``tests/cases`` that ties both input gates to VINN (a stuck comparator) fails both benches with one line, and so does a netlist without VALID. The offset moves by -10 mV +- 0.2 mV when 10 mV is put in series with VINP, and a staircase of 81 decisions in one transient agrees with the bisection at 1.24 V within 0.3 mV (tt, seed 1). The S-curve fit recovers a known sigma to 0.5 % from exact expected counts, and the centring moves by -1 mV +- 0.125 mV with 1 mV in series with VINP. The pair's share of the ``.noise`` density is compared with 8kT(2/3)/gm from the operating point, and must lie between 1 and 2 times it. ``tests/test_valid_order.py`` finds a positive margin on the schematic at tt and ff_hot, a negative one when VALID is taken from the raw latch decision, and no figure for the stuck comparator.
+
+Results
+-------
+
+From ``signoff run signoff/sar8.toml`` of 2026-12-25 on the extracted cell, 40 mismatch samples at each of tt, ss_cold and ff_hot:
+
+=========  =====================  =====================  ======================
+Corner     drift_lsb, worst       abs_lsb, worst         abs_lsb, median
+=========  =====================  =====================  ======================
+tt         0.027                  0.199                  0.045
+ss_cold    0.031                  0.183                  0.046
+ff_hot     0.039                  0.239                  0.056
+=========  =====================  =====================  ======================
+
+The limits are 0.15 and 1 LSB_q. The noise rows, from ``signoff sim signoff/sar8.toml noise`` after the centring change, on the extracted cell without mismatch:
+
+=========  ============  ==============  ===========
+Corner     sigma_lsb     tran_over_ac    T_int (ns)
+=========  ============  ==============  ===========
+tt         0.0188        1.043           1.74
+ss_cold    0.0165        0.949           1.41
+ss_hot     0.0252        1.237           2.32
+ff_cold    0.0142        0.897           1.18
+ff_hot     0.0229        1.231           1.94
+=========  ============  ==============  ===========
+
+The noise is 0.3 to 0.55 mV, far under the 0.2 LSB_q limit (4.4 mV). tran_over_ac lies inside 0.7 to 1.4, but at ss_hot and ff_hot it is only about one sigma of the fit's scatter under 1.4. The .noise density includes the latch devices, which conduct at the balanced point and not while DP and DN integrate, so the prediction errs high rather than low.
+
+valid_order gave 142 to 251 ps of margin over the five corners on the extracted cell (``signoff sim signoff/sar8.toml valid_order``), against 80 to 148 ps on the schematic with 12 ns evaluate phases.
+
+The half-width fault, planted by ``tests/faults/comparator_input_half_width.patch`` in both the layout and the schematic, moved the extracted offset to 4.39 to 5.08 LSB_q (96 to 111 mV), so the offset row caught it on all 120 samples. It also raised the worst drift to 0.153 LSB_q at ff_hot (sample 1), just past the 0.15 limit, so the drift entry was caught by that one sample out of 120. The catch is that narrow because the limited tail holds the overdrive of both devices over the common mode (see the schematic study above). The sample's result is fixed by its seed, so the entry is caught on every run of the same netlist, but a change to the circuit or the bench can turn it into a miss, which then goes on the pending list with its figures.
+
+Cost
+----
+
+On one thread of the development machine, one offset sample takes about 11 s on the extracted cell (48 transients of up to 23 ns), one noise run 60 to 66 s, and one valid_order run 3 s. In the sign-off run of 2026-12-25 on four cores, the spec check took 457 s and the faults check 1264 s, most of it the 240 offset samples of the two comparator fault entries.
+
+Known weaknesses
+----------------
+
+* After a long reset (the sampling phase), TAIL runs down to about 0.35 V at ss_cold, and the tail current takes several nanoseconds to charge it back before the pair conducts. The first decision of a conversion therefore takes 8.1 to 12.3 ns for a 1 mV input over the five corners on the extracted cell, against 4 to 8 ns for later ones. The SAR register is self-timed by VALID, so this costs time and not correctness.
+* At the clock edge the pair's channel charge and the reset gates pull DP and DN about 0.45 V below ground for about a nanosecond, so the reset drains are briefly forward-biased.
+* The clock edge kicks BIAS up by 0.17 to 0.23 V, so the tail carries 56 to 87 uA early in evaluation instead of the mirrored 100 uA. BIAS is also the node on which ngspice stops with "Timestep too small" at loose tolerances.

@@ -28,8 +28,8 @@ First review
    * - L3
      - A half-width input device moves the drift by only 0.08 to 0.10 LSB with a fixed-gate tail.
      - fault may pass
-     - Clocked tail alone, a locked ``offset`` row beside ``offset_drift``, and the fault simulated on the schematic before layout.
-     - Pending (``sar8:spec:offset_drift``, ``sar8:spec:offset``).
+     - A locked ``offset`` row beside ``offset_drift``, and the fault simulated on the schematic before layout. The clocked tail alone was given up, because it missed the drift row (``doc/comparator.rst``), and the chosen tail limits its current.
+     - The fault entries in ``signoff/sar8.toml``: in ``signoff run signoff/sar8.toml`` on 2026-12-25 the offset row caught the fault at 4.39 to 5.08 LSB on all 120 samples, and the drift row at 0.153 LSB on one sample of 120 (ff_hot, sample 1). On the schematic the drift under the fault stayed at 0.9 to 1.2 mV (``tools/comparator_study``).
    * - L4
      - Top-plate parasitics narrow the input LSB (0.909 of ideal at 10 %), so figures in the ideal LSB were optimistic.
      - optimistic margins
@@ -39,7 +39,7 @@ First review
      - A bisection always returns a number and a wrong bit pattern still settles, so a stuck comparator passes.
      - binding rows pass falsely
      - The offset bench checks that the comparator decides both ways before bisecting, and the conversion bench checks its codes against its inputs, else no figure.
-     - Pending (``sar8:spec:offset``, ``sar8:spec:settling``): a patched stuck comparator must fail both.
+     - ``tests/test_comparator_benches.py``: a comparator patched so that both input gates take VINN fails the offset and noise benches with one line and no figure. The conversion half is pending (``sar8:spec:settling``).
    * - O1
      - A primitives configuration with no spec row ends in an error, so ``prims:*`` could never close.
      - blocks sign-off
@@ -78,8 +78,8 @@ First review
    * - B3
      - With a fixed-gate tail the half-width input device moves the drift by 0.039 LSB.
      - faults check fails
-     - Clocked tail alone; pair, unit size and attenuation chosen together.
-     - Pending (``sar8:lvs:comparator``, ``sar8:spec:offset_drift``).
+     - Pair, unit size and attenuation chosen together. The tail limits its current, because the clocked tail alone missed the drift row; that also narrows what the fault does to the drift.
+     - As L3.
    * - B4
      - Same physics as L4.
      - optimistic margins
@@ -117,7 +117,7 @@ Second review
      - The comparator has no valid output. Valid derived from the raw latch nodes rises before the SR latch flips, so a fast register can store the old bit.
      - wrong codes
      - ``comparator`` and ``sar8`` get a VALID pin that rises only after the SR outputs settle and falls at reset, and the SAR model uses sar8's pins only.
-     - Pending (``sar8:lvs:comparator``).
+     - The comparator's VALID is the OAI22 of its latch nodes and SR outputs (``doc/comparator.rst``). Our own row ``valid_order`` measured 142 to 251 ps from the later SR output at 90 % to VALID at mid-supply over the five corners on the extracted cell, and ``tests/test_valid_order.py`` finds the margin negative when VALID is taken from the raw decision. The sar8 half is pending.
    * - 5
      - The input reaches the top plate unattenuated, so the level is input minus residue. Extrapolating with alpha turns a true 0.15 LSB error into 0.09 LSB.
      - misses carry
