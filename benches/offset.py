@@ -12,15 +12,19 @@ PORTS = "VINP VINN CLK EN OUTP OUTN VALID VDD VSS".split()
 # the range that the switchback DAC traverses, VREF/4 to VREF/2
 COMMON_MODES = (0.83, 1.24, 1.65)
 MIDDLE = 1.24
-SPAN = 0.256
-STEPS = 14
+
+# +-128 mV in 13 steps, 31 uV; the half-width fault gives up to 111 mV on the extracted cell
+SPAN = 0.128
+STEPS = 13
 
 # CLK rises at 1 ns and each run stops once VALID is up. VALID rises 9 ns after the edge at ss_hot on the
 # schematic for a 1 uV input, and 12.6 ns after it at ss_cold on the extracted layout for 256 mV, so a run that
-# VALID never stops ends at 24 ns. With a 200 ps step limit some runs at ff_cold stop on "Timestep too small".
+# VALID never stops ends at 24 ns. A 200 ps step limit with reltol 3e-4 gave the offsets of 100 ps with 1e-4
+# within one bisection step over 40 samples at tt, ss_cold and ff_hot, in two thirds of the time. Some runs
+# at ff_cold, which the offset rows do not use, stopped on "Timestep too small" with 200 ps steps.
 EDGE = 1e-9
 LENGTH = 24e-9
-STEP = 100e-12
+STEP = 200e-12
 
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"Timestep too small|no such command|^Undefined parameter|Unable to open input file|"
@@ -69,7 +73,8 @@ def check_ports(netlist):
 def deck(header, netlist, control, vdd):
     # In reset T1 and the stacked nodes hang on leakage, so the operating point needs more than ngspice's
     # 100 Newton iterations; its fallback, gmin stepping, takes about three times as long. At the default
-    # reltol of 1e-3, about one sample in 30 stopped on "Timestep too small" at BIAS during regeneration.
+    # reltol of 1e-3, about one sample in 30 stopped on "Timestep too small" at BIAS during regeneration;
+    # at 3e-4 none of 240 did.
     return f"""* offset bench
 .include "{header}"
 .include "{netlist}"
@@ -79,7 +84,7 @@ Ven en 0 {{vdd}}
 Vclk clk 0 pulse(0 {{vdd}} {EDGE} 100p 100p 30n 60n)
 Vp inp 0 {MIDDLE}
 Vn inn 0 {MIDDLE}
-.option itl1=500 reltol=1e-4
+.option itl1=500 reltol=3e-4
 .control
 save outp outn valid
 stop when v(valid) > {0.9 * vdd:g}

@@ -135,7 +135,7 @@ Benches
 Three benches run on the extracted cell in ``signoff run signoff/sar8.toml``. Offset and noise are commands (``benches/offset.py``, ``benches/noise.py``), which check the netlist's ports first and write their own decks into the run folder. A comparator that fails one of their checks gets one line and no figure, so the row fails. A netlist without the comparator's ports, or an ngspice error, ends the run with one line on stderr and exit status 2.
 
 offset
-   At each of 0.83, 1.24 and 1.65 V of common mode, the bench first applies -256 mV and +256 mV and requires both decisions, with OUTP and OUTN within 10 % of the rails and VALID going from under 10 % to over 90 % of VDD. It then bisects over +-256 mV in 14 steps (31 uV). Each step is one transient from the DC point, with CLK rising at 1 ns, that stops when VALID passes 90 % of VDD or at 24 ns. The DC point is the end of a long reset, with TAIL run down, so these are the slowest decisions the comparator makes (VALID up to 12.6 ns after the edge at ss_cold). It prints ``drift_lsb`` (largest minus smallest offset), ``abs_lsb`` (the offset at 1.24 V) and the three offsets in mV. The runs use ``reltol=1e-4``, because at the default about one sample in 30 stopped on "Timestep too small" at BIAS during regeneration.
+   At each of 0.83, 1.24 and 1.65 V of common mode, the bench first applies -128 mV and +128 mV and requires both decisions, with OUTP and OUTN within 10 % of the rails and VALID going from under 10 % to over 90 % of VDD. It then bisects over +-128 mV in 13 steps (31 uV). The range holds the half-width fault's offset, up to 111 mV. Each step is one transient from the DC point, with CLK rising at 1 ns, that stops when VALID passes 90 % of VDD or at 24 ns. The DC point is the end of a long reset, with TAIL run down, so these are the slowest decisions the comparator makes (VALID up to 12.6 ns after the edge at ss_cold). It prints ``drift_lsb`` (largest minus smallest offset), ``abs_lsb`` (the offset at 1.24 V) and the three offsets in mV. The runs use ``reltol=3e-4`` with a 200 ps step limit, because at the default reltol of 1e-3 about one sample in 30 stopped on "Timestep too small" at BIAS during regeneration. Against ``reltol=1e-4`` with 100 ps steps the offsets moved by at most one bisection step over 40 samples at each of tt, ss_cold and ff_hot, and a sample took two thirds of the time.
 
 noise
    ``.noise`` at the balanced operating point (CLK high, both inputs at 1.24 V) gives the input-referred density at ``v(xdut.dp, xdut.dn)``. The bench checks that the DC point is balanced, because the density means nothing on one of the latched points. A noiseless transient gives the integration time T_int, from the lowest point of the DP and DN common mode after the clock edge to its crossing of 1.0 V, the latch PMOS threshold with its body bias. The prediction is the density integrated up to B = 1/(2 T_int). The S-curve is one transient of 196 decisions, 28 at each of 7 levels half a predicted sigma apart, in a fixed shuffled order, with a Gaussian random source of the same density on VINP. The levels are centred on the threshold that a noiseless bisection finds in the same running clock, because the threshold from a fresh DC start lies up to two sigma away. A maximum-likelihood fit of a Gaussian CDF gives ``sigma_lsb``, and ``tran_over_ac`` is the fitted sigma over the prediction. The source is ``trrandom`` with the header's seed, smoothed by a 0.1 ns RC, because ``trnoise`` drew a new sequence on every run whatever the seed. With 196 decisions the fit scatters by about 12.5 % (one sigma) around the true ratio.
@@ -182,7 +182,7 @@ The half-width fault, planted by ``tests/faults/comparator_input_half_width.patc
 Cost
 ----
 
-On one thread of the development machine, one offset sample takes about 11 s on the extracted cell (48 transients of up to 23 ns), one noise run 60 to 66 s, and one valid_order run 3 s. In the sign-off run of 2026-12-25 on four cores, the spec check took 457 s and the faults check 1264 s, most of it the 240 offset samples of the two comparator fault entries.
+On one thread of the development machine, one offset sample takes about 7 s on the extracted cell (45 transients of up to 23 ns, in ``signoff sim signoff/sar8.toml offset --samples 40`` on six cores, about 50 s for each corner's 40 samples), one noise run 60 to 66 s, and one valid_order run 3 s. The two comparator fault entries run the 120 offset samples again each, so the offset bench takes 360 samples in every sign-off run.
 
 Known weaknesses
 ----------------

@@ -100,7 +100,7 @@ def test_printed_figures_agree_with_the_printed_offsets(seed_one):
     # the figures are printed to 6 digits
     assert seed_one["drift_lsb"] == pytest.approx((max(offsets) - min(offsets)) / 21.9140625, abs=1e-5)
     assert seed_one["abs_lsb"] == pytest.approx(abs(offsets[1]) / 21.9140625, rel=1e-4)
-    assert all(abs(value) < 256 for value in offsets)
+    assert all(abs(value) < offset.SPAN * 1e3 for value in offsets)
 
 
 # a second method
@@ -166,7 +166,7 @@ def test_staircase_agrees_with_the_bisection(seed_one, netlist, tmp_path):
 def test_stuck_comparator_fails_with_one_line(netlist, tmp_path):
     bad = patched_copy(tmp_path, netlist, "comparator_stuck.patch")
     line = one_line(run_bench("offset.py", tmp_path / "run", bad), 0)
-    assert re.fullmatch(r"offset: at \S+ V with VINP-VINN at [+-]256 mV the comparator gave OUTP .* V, not .*", line)
+    assert re.fullmatch(r"offset: at \S+ V with VINP-VINN at [+-]128 mV the comparator gave OUTP .* V, not .*", line)
 
 
 def test_netlist_without_the_ports_fails_with_one_line(netlist, tmp_path):
@@ -186,7 +186,7 @@ def test_netlist_without_the_comparator_fails_with_one_line(tmp_path):
 def test_noise_bench_fails_a_stuck_comparator_with_one_line(netlist, tmp_path):
     bad = patched_copy(tmp_path, netlist, "comparator_stuck.patch")
     line = one_line(run_bench("noise.py", tmp_path / "run", bad), 0)
-    assert re.fullmatch(r"noise: at 1.24 V with VINP-VINN at [+-]256 mV the comparator gave OUTP .* V, not .*", line)
+    assert re.fullmatch(r"noise: at 1.24 V with VINP-VINN at [+-]128 mV the comparator gave OUTP .* V, not .*", line)
 
 
 def test_noise_bench_refuses_a_netlist_without_the_ports(netlist, tmp_path):
