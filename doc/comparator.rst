@@ -151,17 +151,17 @@ Tests
 Results
 -------
 
-From ``signoff run signoff/sar8.toml`` of 2026-12-25 on the extracted cell, 40 mismatch samples at each of tt, ss_cold and ff_hot:
+From the clean-clone CI run of 2026-12-25 (``signoff run signoff/sar8.toml`` on two cores, after the commit that set the offset bench's range and tolerances), on the extracted cell, 40 mismatch samples at each of tt, ss_cold and ff_hot:
 
 =========  =====================  =====================  ======================
 Corner     drift_lsb, worst       abs_lsb, worst         abs_lsb, median
 =========  =====================  =====================  ======================
-tt         0.027                  0.199                  0.045
-ss_cold    0.031                  0.183                  0.046
+tt         0.027                  0.202                  0.044
+ss_cold    0.030                  0.183                  0.046
 ff_hot     0.039                  0.239                  0.056
 =========  =====================  =====================  ======================
 
-The limits are 0.15 and 1 LSB_q. The noise rows, from ``signoff sim signoff/sar8.toml noise`` after the centring change, on the extracted cell without mismatch:
+The limits are 0.15 and 1 LSB_q. The noise rows from the same run, without mismatch:
 
 =========  ============  ==============  ===========
 Corner     sigma_lsb     tran_over_ac    T_int (ns)
@@ -175,14 +175,14 @@ ff_hot     0.0229        1.231           1.94
 
 The noise is 0.3 to 0.55 mV, far under the 0.2 LSB_q limit (4.4 mV). tran_over_ac lies inside 0.7 to 1.4, but at ss_hot and ff_hot it is only about one sigma of the fit's scatter under 1.4. The .noise density includes the latch devices, which conduct at the balanced point and not while DP and DN integrate, so the prediction errs high rather than low.
 
-valid_order gave 142 to 251 ps of margin over the five corners on the extracted cell (``signoff sim signoff/sar8.toml valid_order``), against 80 to 148 ps on the schematic with 12 ns evaluate phases.
+valid_order gave 142 to 251 ps of margin over the five corners on the extracted cell in the same run, against 80 to 148 ps on the schematic with the first version's 12 ns evaluate phases.
 
-The half-width fault, planted by ``tests/faults/comparator_input_half_width.patch`` in both the layout and the schematic, moved the extracted offset to 4.39 to 5.08 LSB_q (96 to 111 mV), so the offset row caught it on all 120 samples. It also raised the worst drift to 0.153 LSB_q at ff_hot (sample 1), just past the 0.15 limit, so the drift entry was caught by that one sample out of 120. The catch is that narrow because the limited tail holds the overdrive of both devices over the common mode (see the schematic study above). The sample's result is fixed by its seed, so the entry is caught on every run of the same netlist, but a change to the circuit or the bench can turn it into a miss, which then goes on the pending list with its figures.
+The half-width fault, planted by ``tests/faults/comparator_input_half_width.patch`` in both the layout and the schematic, moved the extracted offset to 4.38 to 5.08 LSB_q (96 to 111 mV) in the same CI run, so the offset row caught it on all 120 samples. It also raised the worst drift to 0.155 LSB_q at ff_hot (sample 1), just past the 0.15 limit, so the drift entry was caught by that one sample out of 120. The catch is that narrow because the limited tail holds the overdrive of both devices over the common mode (see the schematic study above). The sample's result is fixed by its seed, so the entry is caught on every run of the same netlist, but a change to the circuit or the bench can turn it into a miss, which then goes on the pending list with its figures.
 
 Cost
 ----
 
-On one thread of the development machine, one offset sample takes about 7 s on the extracted cell (45 transients of up to 23 ns, in ``signoff sim signoff/sar8.toml offset --samples 40`` on six cores, about 50 s for each corner's 40 samples), one noise run 60 to 66 s, and one valid_order run 3 s. The two comparator fault entries run the 120 offset samples again each, so the offset bench takes 360 samples in every sign-off run.
+On one thread of the development machine, one offset sample takes about 7 s on the extracted cell (45 transients of up to 23 ns, in ``signoff sim signoff/sar8.toml offset --samples 40`` on six cores, about 50 s for each corner's 40 samples), one noise run 60 to 66 s, and one valid_order run 3 s. The two comparator fault entries run the 120 offset samples again each, so the offset bench takes 360 samples in every sign-off run. In the clean-clone CI run of 2026-12-25 on two cores, ``signoff run signoff/sar8.toml`` took 1544 s, of which the spec check took 628 s and the faults check 916 s, and the whole CI run 1736 s.
 
 Known weaknesses
 ----------------
