@@ -407,6 +407,15 @@ class Layout:
     def add_box(self, band, target, drawn):
         self.boxes[band].append(drawn.box if target is self.drawing else mirrored(drawn.box))
 
+    def placer(self, rows, band, pad_side, pad_at, placed):
+        """Place rows of one logic band by name on its pad line, noting each in placed and in the band."""
+        def put(target, name, x0, reach):
+            drawn = place_pad(target, rows[name], x0, pad_side, pad_at, reach)
+            placed.append((target, rows[name], x0, drawn))
+            self.add_box(band, target, drawn)
+            return drawn
+        return put
+
     def draw(self):
         self.pmos_core()
         self.nmos_core()
@@ -611,12 +620,7 @@ class Layout:
         }
         self.n_pad = n_pad = kit.snap(bar_y - 0.45 - max(row.poly_y()[1] - row.pad_y("bottom") for row in rows.values()))
         placed = []
-
-        def put(target, name, x0, reach):
-            drawn = place_pad(target, rows[name], x0, "bottom", n_pad, reach)
-            placed.append((target, rows[name], x0, drawn))
-            self.add_box("B", target, drawn)
-            return drawn
+        put = self.placer(rows, "B", "bottom", n_pad, placed)
 
         n = self.n = {}
         self.rows_n = rows
@@ -675,12 +679,7 @@ class Layout:
             "off": gate_row("hv_pmos", "off", ["EN"], ["VDD", "BIAS"], "top", ["BIAS"], ("VDD",)),
         }
         placed = []
-
-        def put(target, name, x0, reach):
-            drawn = place_pad(target, rows[name], x0, "top", p_pad, reach)
-            placed.append((target, rows[name], x0, drawn))
-            self.add_box("C", target, drawn)
-            return drawn
+        put = self.placer(rows, "C", "top", p_pad, placed)
 
         p = self.p = {}
         self.rows_p = rows
