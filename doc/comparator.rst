@@ -184,6 +184,14 @@ Cost
 
 On one thread of the development machine, one offset sample takes about 7 s on the extracted cell (45 transients of up to 23 ns, in ``signoff sim signoff/sar8.toml offset --samples 40`` on six cores, about 50 s for each corner's 40 samples), one noise run 60 to 66 s, and one valid_order run 3 s. The two comparator fault entries run the 120 offset samples again each, so the offset bench takes 360 samples in every sign-off run. In the clean-clone CI run of 2026-12-25 on two cores, ``signoff run signoff/sar8.toml`` took 1544 s, of which the spec check took 628 s and the faults check 916 s, and the whole CI run 1736 s.
 
+=============  ===========================================  ===========================  =====================
+Bench          Simulated time a run                         Wall time a run, one thread  Runs a sign-off
+=============  ===========================================  ===========================  =====================
+offset         up to 1.0 us (45 transients of up to 23 ns)  about 7 s                    120, and 240 in faults
+noise          about 3 us (centring and 197 clock cycles)   60 to 66 s                   5
+valid_order    84 ns                                        about 3 s                    5
+=============  ===========================================  ===========================  =====================
+
 Known weaknesses
 ----------------
 
