@@ -18,8 +18,7 @@ install:
 		sys.exit(not lacis.__file__.startswith('$(CURDIR)/'))" 2>/dev/null \
 		|| $(PYTHON) -m pip install -q --disable-pip-version-check -e "$(CURDIR)[test]"
 
-gds: $(foreach cell,$(PRIMS) $(ARRAYS),build/$(cell)/$(cell).gds build/$(cell)/$(cell).spice)
-gds: build/comparator/comparator.gds build/comparator/comparator.spice
+gds: $(foreach cell,$(PRIMS) $(ARRAYS) comparator,build/$(cell)/$(cell).gds build/$(cell)/$(cell).spice)
 
 build/unitcap/unitcap.gds: lacis/*.py lacis/cells/unitcap.py
 	$(LACIS) prim unitcap --out build/unitcap

@@ -48,24 +48,34 @@ CORNERS = {"tt": ("tt", 27, "typ"), "ss_cold": ("ss", -40, "wcs"), "ss_hot": ("s
            "ff_cold": ("ff", -40, "bcs"), "ff_hot": ("ff", 85, "bcs")}
 
 
-def run_deck(folder, deck, netlist, corner="tt", seed=None, timeout=300):
-    """Run a bench deck on a netlist in ngspice, with a header of the form signoff writes; return the result."""
+def signoff_header(corner="tt", seed=None):
+    """Model lines of the form that signoff writes for a corner and, with seed, a mismatch sample."""
     process, temp, cap = CORNERS[corner]
     tail = "_mismatch" if seed is not None else ""
-    header = [f"* {corner}" + (f" sample {seed}" if seed is not None else ""),
-              f".lib {MODELS}/cornerMOShv.lib mos_{process}{tail}",
-              f".lib {MODELS}/cornerCAP.lib cap_{cap}{tail}"]
-    if seed is not None:
-        header.append(f".option seed={seed}")
-    header += [f".temp {temp}", ".param vdd=3.3", f".include {netlist}"]
+    lines = [f"* {corner}" + (f" sample {seed}" if seed is not None else ""),
+             f".lib {MODELS}/cornerMOSlv.lib mos_{process}{tail}", f".lib {MODELS}/cornerMOShv.lib mos_{process}{tail}",
+             f".lib {MODELS}/cornerRES.lib res_typ{tail}", f".lib {MODELS}/cornerCAP.lib cap_{cap}{tail}",
+             f".lib {MODELS}/cornerHBT.lib hbt_typ{tail}", f".lib {MODELS}/cornerDIO.lib dio_{process}",
+             f".include {MODELS}/sg13g2_bondpad.lib", f".option seed={seed or 1}", f".temp {temp}", ".param vdd=3.3"]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice_env(folder):
+    """Environment for ngspice with the kit's start-up file and one thread, as in sign-off."""
+    init = folder / "init"
+    init.mkdir(parents=True, exist_ok=True)
+    with open(os.path.join(PDK, "libs.tech", "ngspice", ".spiceinit")) as handle:
+        (init / ".spiceinit").write_text(handle.read() + "\nset num_threads=1\n")
+    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(PDK), SPICE_USERINIT_DIR=str(init))
+
+
+def run_deck(folder, deck, netlist, corner="tt", seed=None, timeout=300):
+    """Run a bench deck on a netlist in ngspice, under a signoff header; return the result."""
     with open(deck) as handle:
         body = handle.read().split("\n", 1)[1]
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
-    with open(os.path.join(PDK, "libs.tech", "ngspice", ".spiceinit")) as handle:
-        (folder / ".spiceinit").write_text(handle.read() + "\nset num_threads=1\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(PDK))
-    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                          timeout=timeout)
+    (folder / "run.sp").write_text(signoff_header(corner, seed) + f".include {netlist}\n" + body)
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=ngspice_env(folder), capture_output=True,
+                          text=True, timeout=timeout)
 
 
 def patched_copy(folder, source, patch):

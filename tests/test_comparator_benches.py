@@ -10,7 +10,7 @@ import tomllib
 
 import pytest
 
-from conftest import CORNERS, MODELS, PDK, ROOT, patched_copy
+from conftest import ROOT, ngspice_env, patched_copy, signoff_header
 
 BENCHES = os.path.join(ROOT, "benches")
 NETLIST = os.path.join(ROOT, "build", "comparator", "comparator.spice")
@@ -21,30 +21,14 @@ import offset  # noqa: E402
 
 
 def write_header(folder, corner="tt", seed=None):
-    """A model header of the form that signoff writes for a command bench."""
-    process, temp, cap = CORNERS[corner]
-    tail = "_mismatch" if seed is not None else ""
-    lines = [f"* {corner}", f".lib {MODELS}/cornerMOSlv.lib mos_{process}{tail}",
-             f".lib {MODELS}/cornerMOShv.lib mos_{process}{tail}", f".lib {MODELS}/cornerRES.lib res_typ{tail}",
-             f".lib {MODELS}/cornerCAP.lib cap_{cap}{tail}", f".lib {MODELS}/cornerHBT.lib hbt_typ{tail}",
-             f".lib {MODELS}/cornerDIO.lib dio_{process}", f".include {MODELS}/sg13g2_bondpad.lib",
-             f".option seed={seed or 1}", f".temp {temp}", ".param vdd=3.3"]
     path = folder / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(signoff_header(corner, seed))
     return path
-
-
-def environment(folder):
-    init = folder / "init"
-    init.mkdir(exist_ok=True)
-    with open(os.path.join(PDK, "libs.tech", "ngspice", ".spiceinit")) as handle:
-        (init / ".spiceinit").write_text(handle.read() + "\nset num_threads=1\n")
-    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(PDK), SPICE_USERINIT_DIR=str(init))
 
 
 def run_bench(script, folder, netlist, corner="tt", seed=None):
     folder.mkdir(parents=True, exist_ok=True)
-    env = environment(folder) | {"SIGNOFF_DIR": str(folder), "SIGNOFF_NETLIST": str(netlist),
+    env = ngspice_env(folder) | {"SIGNOFF_DIR": str(folder), "SIGNOFF_NETLIST": str(netlist),
                                  "SIGNOFF_HEADER": str(write_header(folder, corner, seed))}
     return subprocess.run([sys.executable, os.path.join(BENCHES, script)], cwd=ROOT, env=env, capture_output=True,
                           text=True, timeout=600)
@@ -150,7 +134,7 @@ def test_staircase_agrees_with_the_bisection(seed_one, netlist, tmp_path):
     # 0.2 mV steps from -8 mV to +8 mV at 1.24 V; the offset is where the decisions turn from 0 to 1
     levels = [(-8.0 + 0.2 * k) * 1e-3 for k in range(81)]
     (tmp_path / "staircase.sp").write_text(staircase_deck(write_header(tmp_path, seed=1), netlist, levels))
-    result = subprocess.run(["ngspice", "-b", "staircase.sp"], cwd=tmp_path, env=environment(tmp_path),
+    result = subprocess.run(["ngspice", "-b", "staircase.sp"], cwd=tmp_path, env=ngspice_env(tmp_path),
                             capture_output=True, text=True, timeout=600)
     outputs = dict(re.findall(r"^d(\d+) += +(\S+)", result.stdout, re.M))
     assert len(outputs) == len(levels), result.stdout[-2000:] + result.stderr
@@ -223,7 +207,7 @@ def test_centre_follows_a_known_offset(netlist, tmp_path, monkeypatch):
     found = []
     for name, source in (("plain", netlist), ("shifted", shifted(tmp_path, netlist, 1))):
         (tmp_path / f"{name}.sp").write_text(noise.centre_deck(header, source, 8.4e-9))
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, env=environment(tmp_path),
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, env=ngspice_env(tmp_path),
                                 capture_output=True, text=True, timeout=300)
         found += [float(value) for value in re.findall(r"^bench centre (\S+)", result.stdout, re.M)]
     assert len(found) == 2
@@ -357,7 +341,7 @@ def test_random_source_density_and_repeat(tmp_path):
     (tmp_path / "density.sp").write_text(deck)
     found = []
     for _ in range(2):
-        result = subprocess.run(["ngspice", "-b", "density.sp"], cwd=tmp_path, env=environment(tmp_path),
+        result = subprocess.run(["ngspice", "-b", "density.sp"], cwd=tmp_path, env=ngspice_env(tmp_path),
                                 capture_output=True, text=True, timeout=300)
         found += [float(value) for value in re.findall(r"^variance = (\S+)", result.stdout, re.M)]
     assert len(found) == 2 and found[0] == found[1]
@@ -380,7 +364,7 @@ def test_noise_density_against_the_input_pair_by_hand(netlist, tmp_path):
     assert count == 1
     deck = deck.replace("wrdata spectrum.txt inoise_spectrum", "print all")
     (tmp_path / "bias.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=tmp_path, env=environment(tmp_path),
+    result = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=tmp_path, env=ngspice_env(tmp_path),
                             capture_output=True, text=True, timeout=300)
     gm = 4 * float(re.search(r"^bench gm (\S+)", result.stdout, re.M)[1])
     inoise = float(re.search(r"^inoise_spectrum = (\S+)", result.stdout, re.M)[1])
