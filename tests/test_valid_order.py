@@ -40,3 +40,13 @@ def test_stuck_comparator_gives_no_margin(tmp_path, netlist):
     result = run_deck(tmp_path, DECK, str(bad))
     assert "margin_ps" not in figures(result)
     assert "valid_order: the decisions are not 0, 1, 0" in result.stdout
+
+
+def test_the_smaller_margin_is_printed_in_either_order(tmp_path, netlist):
+    as_built = figures(run_deck(tmp_path, DECK, netlist))
+    assert as_built["margin_up_ps"] < as_built["margin_down_ps"]
+    assert as_built["margin_ps"] == as_built["margin_up_ps"]
+    slow = patched_copy(tmp_path, netlist, "comparator_valid_slow_up.patch")
+    found = figures(run_deck(tmp_path, DECK, str(slow)))
+    assert found["margin_down_ps"] < found["margin_up_ps"]
+    assert found["margin_ps"] == found["margin_down_ps"]

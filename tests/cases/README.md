@@ -12,4 +12,4 @@ The layouts for our own checks are not committed, because they are GDS. `make_ri
 
 `datasheet/` is a small sign-off run folder for `tests/test_datasheet.py`: a `report.json` and three runs of a 4-bit array's weights bench at two corners, each with its `weights.json` (written by hand) and its `lin.csv` (written by `lacis lin --bits 4`).
 
-The `comparator_*.patch` files are deliberate test bugs that the comparator's tests apply to a copy of its schematic netlist, never to the product. `comparator_stuck.patch` gives both input devices their gate from VINN, so the comparator keeps deciding one way; the offset, noise and valid_order benches must refuse it with one line and no figure. `comparator_valid_raw.patch` takes VALID from the raw latch decision instead of from the SR latch agreeing with it, so VALID rises before the outputs have moved and the valid_order margin turns negative. `comparator_no_valid.patch` drops VALID from the subcircuit's ports, as an older netlist without it would have, and the benches must refuse the netlist with one line.
+The `comparator_*.patch` files are deliberate test bugs that the comparator's tests apply to a copy of its schematic netlist, never to the product. `comparator_stuck.patch` gives both input devices their gate from VINN, so the comparator keeps deciding one way; the offset, noise and valid_order benches must refuse it with one line and no figure. `comparator_valid_raw.patch` takes VALID from the raw latch decision instead of from the SR latch agreeing with it, so VALID rises before the outputs have moved and the valid_order margin turns negative. `comparator_valid_slow_up.patch` weakens the OAI22 branch that lets VALID rise after a 1, so the valid_order bench must print the other change's margin as the smaller one. `comparator_no_valid.patch` drops VALID from the subcircuit's ports, as an older netlist without it would have, and the benches must refuse the netlist with one line.
