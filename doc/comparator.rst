@@ -195,6 +195,6 @@ valid_order    84 ns                                        about 3 s           
 Known weaknesses
 ----------------
 
-* After a long reset (the sampling phase), TAIL runs down to about 0.35 V at ss_cold, and the tail current takes several nanoseconds to charge it back before the pair conducts. The first decision of a conversion therefore takes 8.1 to 12.3 ns for a 1 mV input over the five corners on the extracted cell, against 4 to 8 ns for later ones. The SAR register is self-timed by VALID, so this costs time and not correctness.
-* At the clock edge the pair's channel charge and the reset gates pull DP and DN about 0.45 V below ground for about a nanosecond, so the reset drains are briefly forward-biased.
-* The clock edge kicks BIAS up by 0.17 to 0.23 V, so the tail carries 56 to 87 uA early in evaluation instead of the mirrored 100 uA. BIAS is also the node on which ngspice stops with "Timestep too small" at loose tolerances.
+* After a long reset (the sampling phase), TAIL runs down to about 0.35 V at ss_cold, and the tail current takes several nanoseconds to charge it back before the pair conducts. The first decision of a conversion therefore takes 8.1 to 12.3 ns for a 1 mV input over the five corners on the extracted cell (one transient from the DC point at each corner, CLK rising at 2 ns, run on 2026-12-25 on the netlist that ``signoff extract`` writes), against 4.1 to 7.8 ns for later ones in the schematic study. The SAR register is self-timed by VALID, so this costs time and not correctness.
+* At the clock edge the pair's channel charge and the reset gates pull DP and DN about 0.45 V below ground (schematic study, ss_hot) for about a nanosecond, so the reset drains are briefly forward-biased.
+* The clock edge kicks BIAS up by 0.17 to 0.23 V (schematic study, five corners), so the tail carries 56 to 87 uA early in evaluation instead of the mirrored 100 uA. BIAS is also the node on which ngspice stops with "Timestep too small" at loose tolerances.
