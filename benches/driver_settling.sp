@@ -1,7 +1,7 @@
 * driver_settling: each driver steps the extracted array in its conversion direction
 
 * Written by benches/make_driver_settling.py; edit the script, not this file.
-* The top plates float at their sampled 1.65 V. The P side steps first as in a conversion of
+* The top plates float at their sampled VREF/2. The P side steps first as in a conversion of
 * code 128 (BP7 falls, then BP6 to BP1 rise), then the N side does the same. Each step's error is
 * the differential top-plate voltage at the end of the window against its value at the end of the
 * slot, in LSB_q = 0.85 * 2 * VREF / 256. Window 6 ns, slot 25 ns.
@@ -9,10 +9,10 @@ Xdrv DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 BP7 BP6 BP5
 Xdac topp topn BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 0 cdac8
 Vref vref 0 {vdd}
 * sampled top plates: held only by 10 TOhm, so that they float over the run
-Vcm cm 0 1.65
+Vcm cm 0 {vdd/2}
 Rtp topp cm 1e13
 Rtn topn cm 1e13
-.ic v(topp)=1.65 v(topn)=1.65
+.ic v(topp)={vdd/2} v(topn)={vdd/2}
 VDP7 DP7 0 pwl(0 0 2n 0 2.1n {vdd})
 VDP6 DP6 0 pwl(0 {vdd} 27n {vdd} 27.1n 0)
 VDP5 DP5 0 pwl(0 {vdd} 52n {vdd} 52.1n 0)
@@ -31,10 +31,10 @@ VDN1 DN1 0 pwl(0 {vdd} 327n {vdd} 327.1n 0)
 VDN0 DN0 0 {vdd}
 
 .control
-tran 10p 352n
+tran 10p 352n 0 50p
 let vd = v(topp) - v(topn)
-let lsb = 0.0219141
 let vrail = v(vref)[0]
+let lsb = 0.85 * 2 * vrail / 256
 let ok = 1
 
 * every driven plate must have reached its rail

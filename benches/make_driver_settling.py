@@ -8,7 +8,9 @@ WINDOW = 6.0        # ns from a driver's input edge to the next strobe; the SAR 
 SLOT = 25.0         # ns between steps, long enough for the final value
 START = 2.0         # ns, first step
 EDGE = 0.1          # ns, the register's output edges
-LSB = 0.85 * 2 * 3.3 / 256
+# A 50 ps step limit gave the figures of a 10 ps one within 5e-5 LSB_q and the time constants within 0.6 %
+# at the five corners, in a fifth of the time. 200 ps moved the time constants by 2.5 % at tt.
+STEP_LIMIT = 50     # ps
 TAU_LEVELS = (2.0, 0.25)   # LSB_q from the final value: the tail between them gives the time constant
 TAU_BITS = (7, 6, 5, 4)    # steps of more than 2 LSB_q
 BITS = range(7, -1, -1)
@@ -47,7 +49,7 @@ def deck():
         "* driver_settling: each driver steps the extracted array in its conversion direction",
         "",
         "* Written by benches/make_driver_settling.py; edit the script, not this file.",
-        "* The top plates float at their sampled 1.65 V. The P side steps first as in a conversion of",
+        "* The top plates float at their sampled VREF/2. The P side steps first as in a conversion of",
         "* code 128 (BP7 falls, then BP6 to BP1 rise), then the N side does the same. Each step's error is",
         "* the differential top-plate voltage at the end of the window against its value at the end of the",
         f"* slot, in LSB_q = 0.85 * 2 * VREF / 256. Window {WINDOW:g} ns, slot {SLOT:g} ns.",
@@ -56,16 +58,17 @@ def deck():
         "Xdac topp topn " + " ".join(f"B{s}{b}" for s in SIDES for b in BITS) + " 0 cdac8",
         "Vref vref 0 {vdd}",
         "* sampled top plates: held only by 10 TOhm, so that they float over the run",
-        "Vcm cm 0 1.65",
+        "Vcm cm 0 {vdd/2}",
         "Rtp topp cm 1e13",
         "Rtn topn cm 1e13",
-        ".ic v(topp)=1.65 v(topn)=1.65",
+        ".ic v(topp)={vdd/2} v(topn)={vdd/2}",
     ]
     for side in SIDES:
         for bit in BITS:
             rows.append(source(side, bit, times.get((side, bit))))
-    rows += ["", ".control", f"tran 10p {stop:g}n", "let vd = v(topp) - v(topn)", f"let lsb = {LSB:.6g}",
-             "let vrail = v(vref)[0]", "let ok = 1", "", "* every driven plate must have reached its rail"]
+    rows += ["", ".control", f"tran 10p {stop:g}n 0 {STEP_LIMIT:g}p", "let vd = v(topp) - v(topn)",
+             "let vrail = v(vref)[0]", "let lsb = 0.85 * 2 * vrail / 256", "let ok = 1", "",
+             "* every driven plate must have reached its rail"]
     for t, side, bit in order:
         end = t + SLOT - 0.05
         rows.append(f"meas tran rail_{side.lower()}{bit} find v(B{side}{bit}) at={end:g}n")

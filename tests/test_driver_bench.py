@@ -15,6 +15,8 @@ DECK = os.path.join(ROOT, "benches", "driver_settling.sp")
 SCRIPT = os.path.join(ROOT, "benches", "make_driver_settling.py")
 DRIVER = os.path.join(ROOT, "build", "cells", "driver", "driver.spice")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+# what meas prints: the name, spaces, = and the value
+MEASURED = re.compile(r"^(\w+) +=  (\S+)$", re.M)
 
 
 @pytest.fixture(scope="module")
@@ -27,12 +29,12 @@ def cdac(tmp_path_factory):
     return folder / "cdac8.spice"
 
 
-def bench(folder, driver, cdac, corner="tt"):
+def bench(folder, driver, cdac, corner="tt", deck=DECK):
     """The bench on the schematic driver and the extracted array: its figures and its printed lines."""
     folder.mkdir(parents=True, exist_ok=True)
     both = folder / "cells.spice"
     both.write_text(open(driver).read() + "\n" + open(cdac).read())
-    result = run_deck(folder, DECK, both, corner, timeout=900)
+    result = run_deck(folder, deck, both, corner, timeout=900)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}, result.stdout
 
@@ -110,3 +112,33 @@ def test_rail_check_just_inside_and_just_past(tmp_path, cdac, fall, rise, refuse
     lines = [line for line in printed.splitlines() if line.startswith("driver_settling:")]
     assert lines == [f"driver_settling: {plate} did not reach its rail, so no error is measured" for plate in refused]
     assert ("settling_lsb" in figures) == (not refused)
+
+
+def test_figures_follow_the_run_supply(tmp_path, cdac):
+    """At 3.0 V the bench must start the top plates at 1.5 V and divide by LSB_q of 3.0 V. A behavioural driver
+    (tests/cases) with 2 kOhm on BP7 leaves that step about 2 LSB_q from its final value at the end of the window."""
+    text = open(os.path.join(ROOT, "tests", "cases", "driver_rails.spice")).read()
+    assert text.count("fall=0.019 rise=0.981") == 1 and text.count("Rp7 ip7 BP7 500") == 1
+    driver = tmp_path / "driver.spice"
+    slow = text.replace("fall=0.019 rise=0.981", "fall=0 rise=1").replace("Rp7 ip7 BP7 500", "Rp7 ip7 BP7 2k")
+    driver.write_text(slow)
+
+    # the deck's .param comes after the header's 3.3 V, and ngspice keeps the last
+    title, body = open(DECK).read().split("\n", 1)
+    probes = ["meas tran vref_run find v(vref) at=1n", "meas tran top_p find v(topp) at=1.9n",
+              "meas tran top_n find v(topn) at=1.9n"]
+    assert body.count(".endc") == 1
+    deck = tmp_path / "deck.sp"
+    deck.write_text(title + "\n.param vdd=3.0\n" + body.replace(".endc", "\n".join(probes) + "\n.endc"))
+
+    figures, printed = bench(tmp_path / "run", driver, cdac, deck=deck)
+    measured = {name: float(value) for name, value in MEASURED.findall(printed)}
+
+    assert measured["vref_run"] == pytest.approx(3.0, abs=1e-6)
+    assert measured["top_p"] == pytest.approx(1.5, abs=1e-3)
+    assert measured["top_n"] == pytest.approx(1.5, abs=1e-3)
+    lsb = 0.85 * 2 * 3.0 / 256
+    for name in [f"{side}{bit}" for side in "pn" for bit in range(7, 0, -1)]:
+        error = abs(measured[f"win_{name}"] - measured[f"fin_{name}"]) / lsb
+        assert figures[f"settle_{name}_lsb"] == pytest.approx(error, rel=1e-4, abs=1e-9), name
+    assert figures["settle_p7_lsb"] > 1
