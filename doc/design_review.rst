@@ -24,7 +24,7 @@ First review
      - The MSB driver fault leaves no DNL record, so ``lacis diag`` has nothing to name.
      - blocks sign-off
      - The conversion bench writes per-bit settling offsets, ``lacis lin`` turns them into a DNL record, and diag exits 2 on a missing or garbled record.
-     - Pending (``sar8:spec:settling``, ``lacis:diag:score``).
+     - The conversion bench writes each bit's settling offset as a ``lacis lin`` terms file (M5 below); the MSB-driver fault has an entry against the settling row. ``lacis diag`` is pending (``lacis:diag:score``).
    * - L3
      - A half-width input device moves the drift by only 0.08 to 0.10 LSB with a fixed-gate tail.
      - fault may pass
@@ -172,7 +172,7 @@ Before the block was drawn, a reader who had only the plan, the assembly's requi
      - Comparator kickback onto the floating top plates and a bias state at the first strobe unlike the later ones give an offset that the offset bench, driven from sources, cannot see.
      - offset hidden
      - The conversion bench converts on floating plates, so its codes carry it; the settling bench of the block will compare each strobe's residue with the same pattern held long.
-     - The conversion bench; pending for the residue comparison (``sar8:spec:settling``).
+     - The conversion bench's codes, and its settling figure, which compares each strobe's residue with the same pattern held long (M1 below).
    * - R8
      - A bench-chosen EN waveform sets both the energy figure and the bias state at the first decisions.
      - row passes falsely
@@ -188,3 +188,48 @@ Before the block was drawn, a reader who had only the plan, the assembly's requi
      - bench artefact
      - Benches probe the top plates by voltage only.
      - The conversion deck.
+
+Settling and energy measured
+----------------------------
+
+These cases came with the measurement of the settling and energy rows on the extracted block, from a review probe of the first assembled block and from the bench's own first runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - M1
+     - The top plates relax for about 12 ns after every comparator reset, so a strobe 6 ns after a DAC step sees a difference 2 to 3.7 % short of the settled one. The error always shrinks the residue, so no code is wrong, and a bench that checks codes alone never shows it.
+     - misses settling
+     - The conversion bench compares TOPP - TOPN at every strobe with the same bit pattern held for 60 ns, in a second analysis of the same deck, and prints each bit's worst error. The block is not changed in this step.
+     - The settling row at five corners (``signoff/pending``, ``sar8:spec:settling``, 0.33 to 0.54 LSB_q in the runs of ``doc/sar8.rst``).
+   * - M2
+     - A reference that decided other bits holds other patterns, so its difference from the fast run is not a settling error.
+     - row passes falsely
+     - The post script compares the two runs' bits in every conversion and gives no figure if any differs.
+     - ``tests/test_conversion.py``: a reference with two periods swapped, and a reference record with one bit flipped.
+   * - M3
+     - driver_settling divided by the LSB_q of 3.3 V and held the top plates at 1.65 V at every supply, so at the 3.0 V crossing its figure came out about 10 % low.
+     - optimistic at a crossing
+     - Every bench that prints in LSB_q takes 0.85 x 2 x VREF / 256 of its own run, and driver_settling starts the top plates at VREF/2.
+     - ``tests/test_driver_bench.py`` at 3.0 V on a behavioural driver, and ``tests/test_conversion.py`` with VREF at 3.0 V.
+   * - M4
+     - The four conversions (codes 8, 247, 127, 128) never hold the period that takes the most from VREF, so the energy row could pass on a bench that skips it. By hand from the extracted capacitances, code 125 takes 30.99 pJ from VREF after any code, and the four codes' periods at most 30.66 pJ.
+     - row passes falsely
+     - A fifth conversion, code 125 after code 8. ``tools/energy_hand.py`` searched every pair of a previous code and a code.
+     - The bench's period 2 is the largest at every corner (``doc/sar8.rst``, Energy); ``tests/test_conversion_hand.py`` holds the hand calculation's conversion energy within 10 %.
+   * - M5
+     - A settling term taken from an error that only scales the residue would make ``lacis lin`` and ``lacis diag`` see settling peaks on a block whose decisions it does not move.
+     - wrong diagnosis
+     - The terms file gives each bit's error at zero residue, oriented towards the previous decision and interpolated between the nearest strobes either side. A bit whose strobes all fall on one side is left out, and the bench says which.
+     - ``tests/test_conversion.py`` on a pure 3 % shrink (no term), a shift towards either previous decision, and the nearest strobes.
+   * - M6
+     - The reference with steps up to 1 ns stopped on "Timestep too small" at three corners, at a decision after a long window.
+     - no figure
+     - The reference's steps are held to 0.4 ns, which ran through at all five corners on the clean block and under the MSB-driver fault, with every settling figure within 0.0003 LSB_q of a 0.2 ns reference.
+     - The conversion bench at five corners in the sign-off run, and in its fault entry.

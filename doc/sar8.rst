@@ -82,46 +82,103 @@ SAR register
 Conversion bench
 ----------------
 
-``benches/conversion.sp`` runs four conversions at 1 MS/s on the extracted block and the register, with SMP high for 750 ns of each microsecond, so that the comparator's bias is on for the other 250 ns. The inputs are the centres of codes 8, 247, 127 and 128 at the typical alpha. Before the first sampling phase the register's power-up state holds one side's plates at VREF with the switches off, CLK low and the bias on, and VREF steps down by a tenth and back: the step of TOPP - TOPN over the step of VREF is alpha at the run's corner, cross-coupling included. Nothing but the block touches TOPP and TOPN.
+``benches/conversion.sp`` runs five conversions at 1 MS/s on the extracted block and the register, with SMP high for 750 ns of each microsecond, so that the comparator's bias is on for the other 250 ns. The inputs are the centres of codes 8, 125, 247, 127 and 128 at the typical alpha: two near the ends of the range, two either side of mid-scale, and code 125, which takes the most from VREF (see Energy). Before the first sampling phase the register's power-up state holds one side's plates at VREF with the switches off, CLK low and the bias on, and VREF steps down by a tenth and back: the step of TOPP - TOPN over the step of VREF is alpha at the run's corner, cross-coupling included. Nothing but the block touches TOPP and TOPN.
 
-The post script ``benches/conversion.py`` reads the waveforms and checks the register at the pins in every conversion before it prints a code: eight VALID rises, VALID low at each strobe, OUTP and OUTN complementary and resolved at each store, each stored bit equal to OUTP at its store, after decision k exactly DPk or DNk changing in the direction of the stored bit, DP0 and DN0 still, and every window at least the parameter. A failure is one line and no figure. It then prints alpha, each code and its ideal code floor(128 + Vd / LSB) with LSB = 2 alpha VREF / 256, ``code_error``, the largest difference, the smallest window and the longest conversion. Our own row ``conversion_codes`` in ``signoff/sar8.toml`` holds ``code_error`` at 1 code at all five corners.
+A second analysis in the same deck is the settling reference. ``alterparam`` sets the register's window to 60 ns and the period to 900 ns with SMP high for 250 ns, and the same five inputs are converted again, so that every bit pattern is held for 60 ns before its strobe. Both analyses save the waveforms at the pins, the top plates and the currents of VDD and VREF.
 
-``signoff sim signoff/sar8.toml conversion --corner C`` on the extracted block of 2026-12-25, with the KLU solver:
+The post script ``benches/conversion.py`` reads the first analysis and checks the register at the pins in every conversion before it prints a code: eight VALID rises, VALID low at each strobe, OUTP and OUTN complementary and resolved at each store, each stored bit equal to OUTP at its store, after decision k exactly DPk or DNk changing in the direction of the stored bit, DP0 and DN0 still, and every window at least the parameter. It makes the same checks on the reference, with its 60 ns window, and requires every bit of every reference conversion to equal the fast one's. Any failure is one line and no figure. It then prints:
 
-=========  =======  =======================  ==========  ========  ================
-Corner     alpha    Codes (ideal)            code_error  Window    Conversion
-=========  =======  =======================  ==========  ========  ================
-tt         0.9089   8, 247, 127, 128 (same)  0           6.0 ns    187.3 ns
-ss_cold    0.9165   9, 246, 127, 128 (same)  0           6.0 ns    187.5 ns
-ss_hot     0.9161   9, 246, 127, 128 (same)  0           6.0 ns    196.9 ns
-ff_cold    0.8999   7, 248, 127, 128 (same)  0           6.0 ns    178.0 ns
-ff_hot     0.8998   7, 248, 127, 128 (same)  0           6.0 ns    189.0 ns
-=========  =======  =======================  ==========  ========  ================
+======================================  ==============================================================================
+Figure                                  Meaning
+======================================  ==============================================================================
+``alpha``                               step of TOPP - TOPN over the step of VREF before the first sampling phase
+``code_N``, ``ideal_N``, ``code_error`` each code, its ideal code floor(128 + Vd / LSB) with LSB = 2 alpha VREF / 256, the largest difference
+``window_ns``, ``convert_ns``           the smallest window and the longest conversion
+``settling_bitK_lsb``                   the largest settling error at the strobe that decides bit K, over the five conversions
+``settling_lsb``                        the largest of them, the settling row's figure
+``energy_N_pj``                         energy from VDD and VREF over period N, from SMP's rise to 1 us later
+``energy_pj``, ``energy_period``        the largest period, the energy row's figure, and which period it is
+``vdd_sampling_pj`` ... ``vref_conversion_pj``  that period's energy from each supply in each phase
+``bias_pj``, ``decisions_pj``           that period's VDD energy in the conversion phase, split into the comparator's bias and the rest
+======================================  ==============================================================================
+
+Our own row ``conversion_codes`` in ``signoff/sar8.toml`` holds ``code_error`` at 1 code at all five corners. Every LSB_q figure is 0.85 x 2 x VREF / 256 of the run's own VREF, read at the first conversion, so the bench stays right at another supply.
+
+``signoff sim signoff/sar8.toml conversion`` on the extracted block of 2026-12-25, five corners at once:
+
+=========  =======  ============================  ==========  ========  ================
+Corner     alpha    Codes (ideal)                 code_error  Window    Conversion
+=========  =======  ============================  ==========  ========  ================
+tt         0.9089   8, 125, 247, 127, 128 (same)  0           6.0 ns    187.9 ns
+ss_cold    0.9165   9, 125, 246, 127, 128 (same)  0           6.0 ns    187.5 ns
+ss_hot     0.9161   9, 125, 246, 127, 128 (same)  0           6.0 ns    198.6 ns
+ff_cold    0.8999   7, 125, 248, 127, 128 (same)  0           6.0 ns    178.8 ns
+ff_hot     0.8998   7, 125, 248, 127, 128 (same)  0           6.0 ns    190.5 ns
+=========  =======  ============================  ==========  ========  ================
 
 The inputs are fixed voltages, so the end codes move with alpha from corner to corner, and every code equals the ideal code of its own corner. alpha stays above the attenuation row's 0.85 at these corners, which the carry bench will measure as its own row.
 
-The settling and energy rows read ``conversion.settling_lsb`` and ``conversion.energy_pj``, which this bench does not print yet, so they stay on ``signoff/pending``. Settling needs each strobe's top-plate voltage against the same bit pattern held long, and energy the currents of VDD and VREF over a period.
+Settling
+--------
+
+The settling error of a strobe is TOPP - TOPN at that strobe in the fast run less TOPP - TOPN at the same strobe of the reference, where the same bits have been held for 60 ns. The same ``signoff sim`` run gave, in LSB_q:
+
+=========  ========  =====  =====  =====  =====  =====  =====  =====  ======
+Corner     Row       Bit 7  Bit 6  Bit 5  Bit 4  Bit 3  Bit 2  Bit 1  Bit 0
+=========  ========  =====  =====  =====  =====  =====  =====  =====  ======
+tt         0.419     0.002  0.419  0.345  0.336  0.219  0.109  0.049  0.020
+ss_cold    0.326     0.001  0.326  0.255  0.253  0.199  0.095  0.041  0.014
+ss_hot     0.473     0.002  0.473  0.340  0.326  0.194  0.087  0.039  0.013
+ff_cold    0.391     0.002  0.391  0.341  0.333  0.253  0.120  0.050  0.016
+ff_hot     0.540     0.002  0.540  0.456  0.429  0.246  0.112  0.047  0.015
+=========  ========  =====  =====  =====  =====  =====  =====  =====  ======
+
+The row (at most 0.25 LSB_q) is missed at every corner, so it stays on ``signoff/pending``. Every code was right, because the error does not move decisions. At every corner, at each of the 35 strobes that follow a DAC step, the error lies on the side that makes the residue smaller. At tt it is about 2.8 % of the residue for residues up to 8 LSB_q (0.020 LSB_q at 0.63 LSB_q, 0.22 at 8.0), and 0.33 to 0.42 LSB_q for residues of 25 to 68 LSB_q. Bit 6 is the worst because its strobe follows the largest step. The bit-7 column, whose strobe follows no DAC step, shows that both analyses sampled the same difference. The error is not the drivers': the driver_settling row, on the drivers and the array alone, leaves at most 0.016 LSB_q, and the review probe of the block found the same relaxation with the comparator alone on two floating plates, with a time constant of about 12 ns after each reset while the comparator's TAIL node runs down through the input pair (``doc/design_review.rst``, M1). Making the block meet the row is the next piece of work.
+
+With SMP high for 350 ns and a 1 us period in the reference, every error came within 0.001 LSB_q of the table's, bit 7 at 0.001. With SMP high for 100 ns, bit 7 read 0.007 and bit 0 up to 0.026, so the reference's sampling phase was kept at 250 ns.
+
+The bench also writes ``settling.json``, each bit's settling offset V_OS,set of equation (14) as a ``lacis lin`` terms file in LSB of the ideal DAC, for ``lacis diag``. The paper's offset is the shift of a bit's decision level towards the previous decision. A strobe's error counts towards it only at zero residue, because an error that shrinks every residue by a few percent moves no decision. So each strobe's error and held residue are taken with the sign of the previous decision, and the error is interpolated to zero residue between the nearest strobe on either side. In the run above every offset came out at 0.040 LSB or less, the largest at bit 6 at ss_hot. Five conversions do not give strobes on both sides of the decision level for bits 5 and 4 (and bit 3 at the ff corners), so the file leaves those bits out, and the bench says so in a line of its output.
+
+The MSB-driver fault (``tests/faults/driver_msb_eighth.patch``) has a second entry in ``signoff/sar8.toml``, against the settling row.
+
+Energy
+------
+
+The energy of a period is the integral of v(VDD) i(VDD) and v(VREF) i(VREF) from SMP's rise to 1 us later. The comparator's bias is the mean VDD current over the last 40 ns before SMP rises again, when the comparator has been in reset for at least 10 ns after its last store and only the bias draws, held over the 250 ns that EN = SMPB keeps it on. The rest of the conversion phase's VDD energy is the decisions. The same ``signoff sim`` run gave, in pJ:
+
+=========  ======  ======  ===========================  ====================  ======  =========  ====================
+Corner     Row     Period  Periods 1 to 5               VDD sampling, conv.   Bias    Decisions  VREF sampling, conv.
+=========  ======  ======  ===========================  ====================  ======  =========  ====================
+tt         57.30   2       53.9, 57.3, 53.1, 56.5, 56.4  0.31, 25.46           9.20    16.26      12.87, 18.66
+ss_cold    59.39   2       55.0, 59.4, 54.9, 58.1, 58.1  0.33, 26.36           10.64   15.72      13.58, 19.11
+ss_hot     55.50   2       51.6, 55.5, 51.2, 54.2, 54.4  0.28, 22.51           7.18    15.33      13.57, 19.14
+ff_cold    62.00   2       58.1, 62.0, 57.9, 60.7, 60.7  0.33, 31.31           13.47   17.84      12.19, 18.18
+ff_hot     56.72   2       53.0, 56.7, 52.7, 55.4, 55.5  0.29, 26.06           8.49    17.58      12.17, 18.20
+=========  ======  ======  ===========================  ====================  ======  =========  ====================
+
+The row (at most 60 pJ) is missed at ff_cold by 2.0 pJ and stays on ``signoff/pending``. The plan's budget in the Converter section of the architecture sets 4 pJ for the bias and 16 pJ for eight decisions. The decisions take 15.3 to 17.8 pJ, about 2 pJ each, close to their budget. The bias takes 7.2 to 13.5 pJ, because EN = SMPB holds it on for the whole 250 ns conversion phase while the conversion ends after about 190 ns. At ff_cold the bias's 13.5 pJ alone is more than the 2.0 pJ of the miss.
+
+Period 2, code 125 after code 8, is the largest at every corner. ``tools/energy_hand.py`` gives the VREF energy of every period of every code after every other code from the extracted ``cdac8``'s capacitances: the plates reset while the top plates float, the switches then force the top plates to the input, and the conversion switches the plates back one by one against the floating top plates. Code 125 takes the most after any code, 30.99 pJ after code 8, and the earlier four codes' periods at most 30.66 pJ. ``python3 tools/energy_hand.py build/extracted/cdac8.spice --extra-ff 72.6`` (the top plates' 1532.0 fF by AC less the array's 1459.4 fF, to ground) gives for the bench's periods:
+
+======  ========  ====  ==================================  ==================================
+Period  Previous  Code  VREF sampling, hand / bench at tt   VREF conversion, hand / bench at tt
+======  ========  ====  ==================================  ==================================
+2       8         125   12.71 / 12.87 pJ                    18.27 / 18.66 pJ
+4       247       127   12.43 / 12.61 pJ                    18.14 / 18.52 pJ
+5       127       128   12.56 / 12.65 pJ                    18.10 / 18.50 pJ
+======  ========  ====  ==================================  ==================================
+
+The first period, from the power-up state and the .ic before it, is not modelled. ``tests/test_conversion_hand.py`` runs one conversion and its reference on the extracted block at tt and holds:
+
+* the VREF energy of the conversion phase (code 8) within 10 % of the hand calculation;
+* the VDD energy of the conversion phase within 20 % of the extracted comparator alone, driven by the block's own top-plate voltages and CLK over the same phase, and the bias and the per-decision energy within 30 % of that second simulation's (CLK held low, then clocked), so that a factor of 2 or the two parts swapped fails;
+* the reference's TOPP - TOPN at bit 6's strobe within 0.25 LSB_q of the sampled difference plus the MSB plate's step by the capacitances through one pole of the driver's R_on times its load (``tools/driver_hand.py``); the step is about 69 LSB_q.
 
 Cost
 ----
 
-One run of the conversion bench is 4.04 us of the extracted block (rc) on one thread. With ngspice's default solver, Sparse 1.3, it took 344 s of wall time at tt, 85 s a simulated microsecond, and 563 s at ss_cold, 139 s a microsecond (``signoff sim ... --corner``, 2026-12-25, each run on its own core while other simulations used most of the machine's other cores); ss_hot took 493 s, ff_cold 586 s and ff_hot 459 s. The deck holds ngspice's step to 0.2 ns with Gear integration. Without the limit, or with the trapezoidal rule, some runs stopped on "Timestep too small" or decided first inputs of a few mV the wrong way, and the limit made all fifteen trial runs (three netlists at five corners) clean. So the 750 ns sampling phases cost as much a nanosecond as the conversions.
+A run of the conversion bench is 5.04 us of the extracted block for the conversions, at a 0.2 ns step limit, and 4.54 us for the reference, at 0.4 ns, both with Gear integration and KLU. The sign-off runs the bench ten times: five corners in the spec check and five in the MSB-driver fault's settling entry. In the five-corner ``signoff sim`` above, with the reference still at 0.2 ns (five runs at once on an eight-core machine, with other simulations on the remaining cores), a run took 311 to 346 s, 155 to 163 s of it the conversions, about 33 s a simulated microsecond, and the rest the reference. The same decks with the reference at 0.4 ns, one run a core on the same machine, took 96 to 100 s for the reference against 144 to 148 s for the conversions, and every settling figure at tt, ss_hot, ff_cold and ff_hot came within 0.0003 LSB_q of the 0.2 ns reference's.
 
-The extracted netlist has 3,314 resistors and 1,791 capacitors, and the run below shows that most of a step's time went into its linear solve: the deck now asks for the KLU solver (``.option klu``). Four runs of the tt deck side by side, one a core, on 2026-12-25:
+The conversions keep the 0.2 ns limit. Without it, or with the trapezoidal rule, some runs of the earlier deck stopped on "Timestep too small" or decided first inputs of a few mV the wrong way. On 2026-12-25 at tt, the four-conversion deck with a 0.5 ns limit stopped on "Timestep too small" at 2.897 us, while 1 ns and 5 ns limits finished in a third of the time with every strobe within 0.05 mV of the 0.2 ns run. A reference with a 1 ns limit stopped the same way at tt, ss_cold and ff_cold, each at a decision after a long window, and one with 0.4 ns ran through at all five corners, also on the block under the MSB-driver fault.
 
-============================================  ==========  ======================================
-Run                                           Wall time   Result
-============================================  ==========  ======================================
-Sparse 1.3, 0.2 ns limit (the earlier deck)   486 s       codes 8, 247, 127, 128; alpha 0.908928
-KLU, 0.2 ns limit (the deck now)              166 s       the same codes and alpha
-Sparse 1.3, 0.2 ns limit, XSPICE trtol 7      424 s       the same codes and alpha
-Sparse 1.3, 0.5 ns limit                      302 s       the same codes; alpha 0.908556
-============================================  ==========  ======================================
-
-With KLU the top-plate difference at each of the 32 strobes was within 0.025 mV of Sparse's. ``signoff sim`` with KLU then took 164 s at tt, 166 s at ss_cold, 166 s at ss_hot, 164 s at ff_cold and 159 s at ff_hot, five runs at once on an eight-core machine, about 40 s a simulated microsecond, with the codes of the table above. The same deck on the schematic netlist stopped on "Timestep too small" at 90 ns with KLU, so the tests, which run the schematic, use Sparse; the sign-off runs only the extracted block. KLU did not speed up the driver_settling bench (51 s against 56 s at tt), whose netlist has no resistors, nor one offset sample of the comparator (5.5 s against 5.7 s).
-
-Budget. With the Sparse deck, the project's CI run of the block took 2397 s in all (``signoff run signoff/sar8.toml`` 1751 s; that run failed on the lock check alone, for a pending row that the locked list does not hold), and a clean-clone CI run here took 3782 s pinned to two cores while other runs used the machine's other cores. With KLU, a clean-clone CI run of the commit that brought it in, pinned to two cores while short test runs used some of the machine's other cores (2026-12-25), took 2595 s: ``make test`` 531 s (600 tests), ``signoff run signoff/sar8.toml`` 1998 s, of which the spec check took 1047 s and the faults check 951 s. Keeping a tenth of the hour in hand leaves about 650 s on two cores, 1,300 s of one thread, for the settling, energy, carry and FFT benches together: about 30 simulated microseconds of the extracted block at 40 s each. So:
-
-* energy must come from the conversion bench's own run (the supply currents over its four periods), with no simulation of its own;
-* settling needs its reference (each bit pattern held long) in the same run or in a short run of a few hundred nanoseconds a corner;
-* carry, at three levels with conversions either side of each, and the FFT's 16 conversions do not fit beside the rest at the five corners. They need either a cheaper netlist for the parts of the run that do not bear on their figure or time taken from elsewhere. The largest item of today's CI is the comparator's two fault entries, about 900 s on two cores, which rerun the 120 offset samples once for each row.
+On the extracted block KLU takes about a third of Sparse 1.3's time with the same codes and alpha and the top-plate difference at every strobe within 0.025 mV (four runs of the earlier tt deck side by side, 2026-12-25: Sparse 486 s, KLU 166 s). The same deck on the schematic netlist stopped on "Timestep too small" at 90 ns with KLU, so the tests, which run the schematic, use Sparse; the sign-off runs only the extracted block, and ``tests/test_conversion_hand.py`` runs the extracted block with the deck's own KLU.

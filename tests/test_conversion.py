@@ -1,5 +1,6 @@
 """The conversion bench on sar8's schematic: codes, the register at the pins, and copies with deliberate bugs."""
 
+import json
 import os
 import re
 import shutil
@@ -30,23 +31,36 @@ def post(folder, *arguments):
                           capture_output=True, text=True, timeout=120)
 
 
-def simulate(folder, netlist, conversions=4):
-    """The deck at tt with the register in the folder (the product's unless a test put a copy there), then the post
-    script. With fewer conversions the run stops at the end of the last one."""
+def deck_text(conversions=5, reference=True, solver="sparse"):
+    """The deck with fewer conversions (the run stops 1 ns into the next sampling phase), without its reference
+    analysis, or with Sparse 1.3 in place of KLU."""
+    text = open(DECK).read()
+    if solver == "sparse":
+        # The deck's KLU solver is for the extracted block (run at all five corners). On this schematic netlist it
+        # stopped on "Timestep too small" 90 ns into the run at tt (2026-12-25), so the copy uses Sparse 1.3. With
+        # Sparse and 0.2 ns steps, both analyses stopped the same way where SMP falls for the fifth conversion
+        # (at VINN's branch), and with 0.1 ns steps they ran through, so the schematic copy takes 0.1 ns.
+        assert text.count(".option method=gear klu\n") == 1
+        text = text.replace(".option method=gear klu\n", ".option method=gear\n")
+        assert len(re.findall(r"(?m)^tran 1n \$&stop 0 \S+$", text)) == 2
+        text = re.sub(r"(?m)^tran 1n \$&stop 0 \S+$", "tran 1n $&stop 0 0.1n", text)
+    assert text.count(" conversions=5\n") == 1
+    text = text.replace(" conversions=5\n", f" conversions={conversions}\n")
+    if not reference:
+        start, end = text.index("* The reference:"), text.index(".endc")
+        text = text[:start] + text[end:]
+    return text
+
+
+def simulate(folder, netlist, conversions=5, reference=True, solver="sparse", corner="tt"):
+    """The deck with the register in the folder (the product's unless a test put a copy there), then the post
+    script."""
     folder.mkdir(parents=True, exist_ok=True)
     if not (folder / "sar_register.spice").exists():
         shutil.copy(REGISTER, folder / "sar_register.spice")
-    # The deck's KLU solver is for the extracted block (run at all five corners). On this schematic netlist it
-    # stopped on "Timestep too small" 90 ns into the run at tt (2026-12-25), so the copy here uses Sparse 1.3.
-    text = open(DECK).read()
-    assert text.count(".option method=gear klu\n") == 1
-    text = text.replace(".option method=gear klu\n", ".option method=gear\n")
-    if conversions != 4:
-        assert text.count("tran 1n 4040n") == 1
-        text = text.replace("tran 1n 4040n", f"tran 1n {40 + 1000 * conversions}n")
     deck = folder / "deck.sp"
-    deck.write_text(text)
-    result = run_deck(folder, deck, netlist, "tt", timeout=900)
+    deck.write_text(deck_text(conversions, reference, solver))
+    result = run_deck(folder, deck, netlist, corner, timeout=1200)
     assert result.returncode == 0 and not NGSPICE_ERRORS.search(result.stdout), result.stdout[-3000:]
     return post(folder, "--conversions", str(conversions))
 
@@ -66,11 +80,14 @@ def runs(tmp_path_factory):
         folder = tmp_path_factory.mktemp(case)
         if case == "typical":
             return folder, simulate(folder, NETLIST)
+        # a case that fails in its first conversion does so before the post script reads the reference; a stuck
+        # comparator converts, to a wrong code, so it needs the reference too
+        reference = case in ("comparator_stuck_high", "comparator_stuck_low")
         if case.startswith("sar_register"):
             patched_copy(folder, REGISTER, case + ".patch")
-            return folder, simulate(folder, NETLIST, 1)
+            return folder, simulate(folder, NETLIST, 1, reference)
         netlist = patched_copy(folder, NETLIST, case + ".patch")
-        return folder / "run", simulate(folder / "run", str(netlist), 1)
+        return folder / "run", simulate(folder / "run", str(netlist), 1, reference)
 
     cases = ["typical", "sar_register_inverse_7", "sar_register_wrong_side_7", "sar_register_wrong_side_1",
              "comparator_stuck_high", "comparator_stuck_low", "comparator_stuck"]
@@ -179,21 +196,25 @@ def test_alpha_from_the_vref_step():
 
 # the typical run
 
-def test_four_codes_within_one(runs):
+def test_five_codes_within_one(runs):
     found = figures(runs["typical"][1])
-    assert sorted(found) == sorted(["alpha", "code_error", "window_ns", "convert_ns"]
-                                   + [f"{name}_{number}" for name in ("code", "ideal") for number in range(1, 5)])
-    assert found["code_error"] == max(abs(found[f"code_{n}"] - found[f"ideal_{n}"]) for n in range(1, 5)) <= 1
-    # near both ends of the range and either side of mid-scale
-    assert found["ideal_1"] < 32 and found["ideal_2"] > 223
-    assert (found["ideal_3"], found["ideal_4"]) == (127, 128)
+    names = (["alpha", "code_error", "window_ns", "convert_ns", "settling_lsb", "energy_pj", "energy_period"]
+             + [f"{name}_{number}" for name in ("code", "ideal") for number in range(1, 6)]
+             + [f"settling_bit{bit}_lsb" for bit in range(8)] + [f"energy_{number}_pj" for number in range(1, 6)]
+             + [f"{part}_pj" for part in ("vdd_sampling", "vdd_conversion", "bias", "decisions", "vref_sampling",
+                                          "vref_conversion")])
+    assert sorted(found) == sorted(names)
+    assert found["code_error"] == max(abs(found[f"code_{n}"] - found[f"ideal_{n}"]) for n in range(1, 6)) <= 1
+    # near both ends of the range, the costliest code and either side of mid-scale
+    assert found["ideal_1"] < 32 and found["ideal_3"] > 223
+    assert (found["ideal_2"], found["ideal_4"], found["ideal_5"]) == (125, 127, 128)
     assert 0.85 < found["alpha"] < 1
     assert found["window_ns"] == make_driver_settling.WINDOW
     assert found["convert_ns"] < 250
 
 
 def test_every_window_is_the_parameter(waveforms):
-    spans = [window_of(waveforms, number, bit) for number in range(1, 5) for bit in range(7, 0, -1)]
+    spans = [window_of(waveforms, number, bit) for number in range(1, 6) for bit in range(7, 0, -1)]
     assert min(spans) == pytest.approx(6.0, abs=1e-3) and max(spans) == pytest.approx(6.0, abs=1e-3)
 
 
@@ -237,19 +258,19 @@ def test_longest_conversion_either_order(waveforms, first, second):
 
 def test_missing_conversion(tmp_path, waveforms):
     data = copied(waveforms)
-    end = edges(data, "smp", -1)[3] - 1e-9
+    end = edges(data, "smp", -1)[4] - 1e-9
     keep = [k for k, when in enumerate(data["time"]) if when < end]
     write(tmp_path / "conversion.txt", {name: [values[k] for k in keep] for name, values in data.items()})
-    assert one_line(post(tmp_path)) == "conversion: the run holds 3 conversions, not 4, so a code is missing"
+    assert one_line(post(tmp_path)) == "conversion: the run holds 4 conversions, not 5, so a code is missing"
 
 
 def test_unfinished_conversion(tmp_path, waveforms):
     data = copied(waveforms)
-    start = edges(data, "smp", -1)[3]
+    start = edges(data, "smp", -1)[4]
     fifth = [when for when in edges(data, "valid", 1) if when > start][4]
     keep = [k for k, when in enumerate(data["time"]) if when < fifth + 1e-9]
     write(tmp_path / "conversion.txt", {name: [values[k] for k in keep] for name, values in data.items()})
-    assert one_line(post(tmp_path)) == "conversion: conversion 4 made 5 decisions, not eight, so no code is read"
+    assert one_line(post(tmp_path)) == "conversion: conversion 5 made 5 decisions, not eight, so no code is read"
 
 
 def test_code_bit_at_neither_level(tmp_path, waveforms):
@@ -362,4 +383,232 @@ def test_comparator_that_never_decides(runs):
 def test_nothing_loads_the_top_plates():
     text = open(DECK).read().replace("\n+", " ")
     lines = [line for line in text.splitlines() if re.search(r"\btop[pn]\b", line) and not line.startswith("*")]
-    assert [line.split()[0] for line in lines] == ["Xdut", ".ic", "wrdata"]
+    assert [line.split()[0] for line in lines] == ["Xdut", ".ic", "wrdata", "wrdata"]
+
+
+# settling against the reference
+
+@pytest.fixture(scope="module")
+def reference(runs):
+    return conversion.read(runs["typical"][0] / "reference.txt")
+
+
+def records(data, window=6.0):
+    return conversion.convert(data, window)[3]
+
+
+def shifted_at(data, column, when, delta):
+    """A copy with delta added to a column within 0.3 ns of a time, so that the value at that time moves by delta."""
+    found = copied(data)
+    for k, at in enumerate(found["time"]):
+        if abs(at - when) <= 0.3e-9:
+            found[column][k] += delta
+    return found
+
+
+def errors_lsb(data, reference):
+    """Each strobe's settling error in LSB_q, by conversion and bit."""
+    rows = conversion.settling(data, records(data), reference, records(reference, conversion.REFERENCE_WINDOW))
+    unit = conversion.lsb_q(3.3)
+    return {(number, bit): error / unit for number, row in enumerate(rows, 1) for bit, error, _, _ in row}
+
+
+def test_reference_is_the_deck_alterparam():
+    text = open(DECK).read()
+    assert f"alterparam window={conversion.REFERENCE_WINDOW:g}\n" in text
+    assert f"alterparam sampling={conversion.REFERENCE_SAMPLING * 1e9:g}n\n" in text
+    assert f"alterparam period={conversion.REFERENCE_PERIOD * 1e9:g}n\n" in text
+
+
+def test_typical_settling_figures(runs, waveforms, reference):
+    found = figures(runs["typical"][1])
+    errors = errors_lsb(waveforms, reference)
+    for bit in range(8):
+        assert found[f"settling_bit{bit}_lsb"] == pytest.approx(
+            max(abs(value) for (_, row_bit), value in errors.items() if row_bit == bit), rel=1e-3)
+    assert found["settling_lsb"] == max(found[f"settling_bit{bit}_lsb"] for bit in range(8))
+    # the MSB is decided before any plate moves: only the sampled charge and the comparator's start count
+    assert found["settling_bit7_lsb"] < 0.01
+
+
+@pytest.mark.parametrize("first, second", [(0.030, 0.020), (0.020, 0.030)])
+def test_largest_settling_error_either_order(waveforms, reference, first, second):
+    # 30 mV and 20 mV added to TOPP at strobe 3 of conversion 1 and strobe 6 of conversion 4, either way round
+    data = waveforms
+    for number, decision, delta in ((1, 3, first), (4, 6, second)):
+        start = edges(data, "smp", -1)[number - 1]
+        strobe = [when for when in edges(data, "clk", 1) if when > start][decision - 1]
+        data = shifted_at(data, "v(topp)", strobe, delta)
+    before, after = errors_lsb(waveforms, reference), errors_lsb(data, reference)
+    unit = conversion.lsb_q(3.3)
+    assert after[(1, 5)] == pytest.approx(before[(1, 5)] + first / unit, abs=1e-6)
+    assert after[(4, 2)] == pytest.approx(before[(4, 2)] + second / unit, abs=1e-6)
+    rows = conversion.settling(data, records(data), reference, records(reference, conversion.REFERENCE_WINDOW))
+    found = conversion.settling_figures(rows, 3.3)
+    largest = (1, 5) if first > second else (4, 2)
+    assert float(found["settling_lsb"]) == pytest.approx(abs(after[largest]), rel=1e-3)
+
+
+def test_settling_lsb_follows_the_run_reference(waveforms, reference):
+    # the same waveforms with VREF at 3.0 V: LSB_q is 0.85 * 2 * 3.0 / 256, so each figure grows by 3.3 / 3.0
+    data = copied(waveforms)
+    data["v(vref)"] = [value * 3.0 / 3.3 for value in data["v(vref)"]]
+    rows = conversion.settling(data, records(data), reference, records(reference, conversion.REFERENCE_WINDOW))
+    at_3v0 = conversion.settling_figures(rows, conversion.value_at(data["time"], data["v(vref)"], 1e-6))
+    at_3v3 = conversion.settling_figures(rows, 3.3)
+    assert float(at_3v0["settling_lsb"]) == pytest.approx(float(at_3v3["settling_lsb"]) * 3.3 / 3.0, rel=1e-3)
+    assert conversion.lsb_q(3.0) == pytest.approx(0.85 * 2 * 3.0 / 256, rel=1e-12)
+
+
+def test_reference_window_just_past_the_limit(reference):
+    shortest = conversion.convert(reference, 60.0)[1]
+    conversion.convert(reference, shortest + 0.0009)
+    with pytest.raises(conversion.Failed, match=r"^conversion 1, bit 7: the window is 60.000 ns, shorter than"):
+        conversion.convert(reference, shortest + 0.0011)
+
+
+def test_reference_that_decided_other_bits(waveforms, reference):
+    held = records(reference, conversion.REFERENCE_WINDOW)
+    held[1] = dict(held[1], bits=dict(held[1]["bits"]))
+    held[1]["bits"][5] ^= 1
+    with pytest.raises(conversion.Failed, match=r"^conversion 2: the reference decided bit 5 as [01], not [01], so "
+                                                r"no settling error is measured$"):
+        conversion.settling(waveforms, records(waveforms), reference, held)
+
+
+def test_post_refuses_a_reference_with_other_codes(tmp_path, waveforms, reference):
+    # the reference's second and third periods swapped: each still converts, but to the other's code
+    write(tmp_path / "conversion.txt", waveforms)
+    rises = edges(reference, "smp", 1)
+    time = reference["time"]
+
+    def block(first, last, shift):
+        return [(when + shift, k) for k, when in enumerate(time) if first <= when < last]
+
+    # cut 100 ns into each sampling phase, where the register holds its sampling state
+    cuts = [rise + 100e-9 for rise in rises]
+    period = cuts[2] - cuts[1]
+    order = (block(0.0, cuts[1], 0.0) + block(cuts[2], cuts[3], -period) + block(cuts[1], cuts[2], period)
+             + block(cuts[3], time[-1] + 1.0, 0.0))
+    swapped = {name: [values[k] for _, k in order] for name, values in reference.items()}
+    swapped["time"] = [when for when, _ in order]
+    write(tmp_path / "reference.txt", swapped)
+    line = one_line(post(tmp_path))
+    assert re.fullmatch(r"conversion: conversion 2: the reference decided bit \d as [01], not [01], so no settling "
+                        r"error is measured", line), line
+
+
+def test_post_refuses_a_missing_or_garbled_reference(tmp_path, waveforms, reference):
+    write(tmp_path / "conversion.txt", waveforms)
+    assert one_line(post(tmp_path), 2).startswith("conversion: error: cannot read the waveforms")
+    text = write(tmp_path / "reference.txt", reference).read_text().split("\n")
+    text[200] = text[200].replace("e", "x", 1)
+    (tmp_path / "reference.txt").write_text("\n".join(text))
+    assert one_line(post(tmp_path), 2).endswith("line 201 holds something other than numbers")
+
+
+# settling terms for lacis lin
+
+def strobe_rows(points, unit=2 * 3.3 / 256):
+    """Settling rows of one bit from (residue, error, previous) in LSB of the ideal DAC, one conversion each."""
+    return [[(4, error * unit, residue * unit, previous)] for residue, error, previous in points]
+
+
+def test_terms_leave_out_an_error_that_only_shrinks_the_residue():
+    # 3 % of each residue, towards zero, on both sides of the decision level and after both decisions
+    points = [(residue, -0.03 * residue, previous) for residue in (-12.0, -3.0, 5.0, 9.0) for previous in (0, 1)]
+    terms, left_out = conversion.settling_terms(strobe_rows(points), 3.3)
+    assert left_out == [6, 5, 3, 2, 1, 0]
+    assert terms["settling_offset"]["b5"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("previous", [0, 1])
+def test_terms_find_a_shift_towards_the_previous_decision(previous):
+    # a plate that has not settled leaves the top plates 0.4 LSB on the previous decision's side
+    toward = 1 if previous else -1
+    points = [(residue, toward * 0.4 - 0.02 * residue, previous) for residue in (-6.0, -2.0, 3.0, 7.0)]
+    terms, _ = conversion.settling_terms(strobe_rows(points), 3.3)
+    assert terms["settling_offset"]["b5"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_terms_from_the_nearest_strobes_either_side():
+    # after a 1: residues -1 (error +0.5) and +2 (error +0.2) interpolate to +0.4 at the decision level; the far
+    # strobe at +20 does not count
+    points = [(-1.0, 0.5, 1), (2.0, 0.2, 1), (20.0, -3.0, 1)]
+    terms, _ = conversion.settling_terms(strobe_rows(points), 3.3)
+    assert terms["settling_offset"]["b5"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_typical_terms_file_reads_in_lacis_lin(runs, tmp_path):
+    folder = runs["typical"][0]
+    terms = json.loads((folder / "settling.json").read_text())
+    assert set(terms) == {"settling_offset"}
+    assert set(terms["settling_offset"]) <= {f"b{bit}" for bit in range(1, 8)}
+    weights = os.path.join(ROOT, "tests", "cases", "lin", "ideal8.json")
+    result = subprocess.run([sys.executable, "-m", "lacis", "lin", "--weights", weights, "--bits", "8", "--terms",
+                             str(folder / "settling.json"), "--out", str(tmp_path / "dnl.csv")], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "eq. (14)" in result.stdout
+
+
+# energy
+
+def flat_run(current, quiet, last_store, stop=1.0e-6 + 1e-9):
+    """One period from 0 to 1 us with SMP falling at 750 ns, a VDD current of `current` (A) everywhere but the
+    last 40 ns before 1 us, where it is `quiet`, and no current from VREF."""
+    time = [k * 1e-9 for k in range(int(round(stop * 1e9)) + 1)]
+    level = [quiet if 960 <= k <= 1000 else current for k in range(len(time))]
+    data = {"time": time, "v(vdd)": [3.3] * len(time), "i(vdd)": [-value for value in level],
+            "v(vref)": [3.3] * len(time), "i(vref)": [0.0] * len(time)}
+    record = {"rise": 0.0, "start": 0.75e-6, "stores": [last_store]}
+    return data, [record]
+
+
+def test_energy_of_a_period_by_hand():
+    # 10 uA from 3.3 V for 960 ns and 2 uA for the last 40 ns: 31.68 + 0.264 pJ; the bias is 2 uA held over the
+    # 250 ns conversion phase, 1.65 pJ
+    data, record = flat_run(10e-6, 2e-6, 0.9e-6)
+    found = conversion.energy(data, record)[0]
+    assert found["period"] * 1e12 == pytest.approx(31.944, rel=1e-3)
+    assert found["vdd_sampling"] * 1e12 == pytest.approx(24.75, rel=1e-3)
+    assert found["bias"] * 1e12 == pytest.approx(1.65, rel=1e-3)
+    assert found["decisions"] * 1e12 == pytest.approx(found["vdd_conversion"] * 1e12 - 1.65, rel=1e-6)
+    assert found["vref_sampling"] == found["vref_conversion"] == 0
+
+
+def test_bias_window_just_past_the_last_store():
+    # the quiet 40 ns must start at least 10 ns after the last store
+    conversion.energy(*flat_run(10e-6, 2e-6, 0.95e-6 - 0.1e-9))
+    with pytest.raises(conversion.Failed, match=r"^period 1: the last store comes 49.9 ns before the period ends"):
+        conversion.energy(*flat_run(10e-6, 2e-6, 0.95e-6 + 0.1e-9))
+
+
+def test_period_that_is_not_whole():
+    conversion.energy(*flat_run(10e-6, 2e-6, 0.9e-6, stop=1.0e-6))
+    with pytest.raises(conversion.Failed, match=r"^period 1 is not whole in the run"):
+        conversion.energy(*flat_run(10e-6, 2e-6, 0.9e-6, stop=0.999e-6))
+
+
+@pytest.mark.parametrize("first, second", [(1.10, 1.05), (1.05, 1.10)])
+def test_largest_period_either_order(waveforms, first, second):
+    # VREF's current scaled by 1.10 and 1.05 in periods 2 and 4, either way round
+    data = copied(waveforms)
+    rises = edges(data, "smp", 1)
+    for number, scale in ((2, first), (4, second)):
+        for k, when in enumerate(data["time"]):
+            if rises[number - 1] <= when < rises[number]:
+                data["i(vref)"][k] *= scale
+    periods = conversion.energy(data, records(data))
+    found = conversion.energy_figures(periods)
+    assert found["energy_period"] == ("2" if first > second else "4")
+    assert float(found["energy_pj"]) == pytest.approx(max(period["period"] for period in periods) * 1e12, rel=1e-3)
+
+
+def test_typical_energy_figures(runs):
+    found = figures(runs["typical"][1])
+    assert found["energy_pj"] == max(found[f"energy_{number}_pj"] for number in range(1, 6))
+    parts = sum(found[f"{part}_pj"] for part in ("vdd_sampling", "vdd_conversion", "vref_sampling", "vref_conversion"))
+    assert found["energy_pj"] == pytest.approx(parts, rel=1e-3)
+    assert found["bias_pj"] + found["decisions_pj"] == pytest.approx(found["vdd_conversion_pj"], rel=1e-3)
+    assert 0 < found["bias_pj"] < found["vdd_conversion_pj"]

@@ -13,7 +13,7 @@ Its first block is `sar8`, the analog core of an 8-bit differential top-plate-sa
 | `cdac8` | compiled by `lacis tile cdac`, clean in DRC, LVS, PEX and LEF; `dnl` and `inl` met over 40 mismatch samples at tt, ss_cold and ff_hot; its missing-unit fault fails LVS and the dnl row | [doc/cdac8.rst](doc/cdac8.rst), [doc/linearity.rst](doc/linearity.rst) |
 | `comparator` | xschem schematic, layout drawn by `lacis cell comparator`, clean in DRC, LVS, PEX and LEF; `noise`, `noise_check`, `offset_drift` and `offset` rows and our own `valid_order` row on the extracted cell | [doc/comparator.rst](doc/comparator.rst) |
 | `driver` | xschem schematic, layout drawn by `lacis cell driver` under cdac8's pins, clean in DRC, LVS, PEX and LEF; our own `driver_settling` row on the extracted driver and array at all five corners; its MSB fault fails that row | [doc/driver.rst](doc/driver.rst) |
-| `sar8` | xschem schematic of the cells, layout drawn by `lacis cell sar8`, clean in DRC, LVS, PEX (rc) and LEF; converts through its pins with the SAR register model, our own `conversion_codes` and `topplate_balance` rows at all five corners; the settling, energy, carry and attenuation rows are pending | [doc/sar8.rst](doc/sar8.rst) |
+| `sar8` | xschem schematic of the cells, layout drawn by `lacis cell sar8`, clean in DRC, LVS, PEX (rc) and LEF; converts through its pins with the SAR register model, our own `conversion_codes` and `topplate_balance` rows at all five corners; the settling and energy rows are measured at all five corners and missed (settling 0.33 to 0.54 LSB_q against 0.25, energy 62.0 pJ against 60 at ff_cold), and the carry and attenuation rows are pending | [doc/sar8.rst](doc/sar8.rst) |
 | command line | the plan's list works as typed, and a typed command never reaches the cells that `make` builds and `signoff` judges; `make mc` runs the Monte Carlo rows; `lacis diag` is not built yet | [Command line](#command-line) |
 
 Every open item is in `signoff/pending`, which CI prints: a row for each figure and check that fails, and a comment line for each cell that is not drawn yet (such cells are listed without a layout, so that the checks note them). The design review of the plan and its follow-up cases are tabled in [doc/design_review.rst](doc/design_review.rst).
