@@ -182,3 +182,5 @@ A run of the conversion bench is 5.04 us of the extracted block for the conversi
 The conversions keep the 0.2 ns limit. Without it, or with the trapezoidal rule, some runs of the earlier deck stopped on "Timestep too small" or decided first inputs of a few mV the wrong way. On 2026-12-25 at tt, the four-conversion deck with a 0.5 ns limit stopped on "Timestep too small" at 2.897 us, while 1 ns and 5 ns limits finished in a third of the time with every strobe within 0.05 mV of the 0.2 ns run. A reference with a 1 ns limit stopped the same way at tt, ss_cold and ff_cold, each at a decision after a long window, and one with 0.4 ns ran through at all five corners, also on the block under the MSB-driver fault.
 
 On the extracted block KLU takes about a third of Sparse 1.3's time with the same codes and alpha and the top-plate difference at every strobe within 0.025 mV (four runs of the earlier tt deck side by side, 2026-12-25: Sparse 486 s, KLU 166 s). The same deck on the schematic netlist stopped on "Timestep too small" at 90 ns with KLU, so the tests, which run the schematic, use Sparse; the sign-off runs only the extracted block, and ``tests/test_conversion_hand.py`` runs the extracted block with the deck's own KLU.
+
+The clean-clone CI run of commit b8e961e (2026-12-25, ``taskset -c 0,1``, nothing else on those cores) took 3904 s, 304 s over the hour that CI must hold: ``make`` 16 s, ``make test`` 637 s (632 tests), the typed commands 15 s, ``signoff run signoff/prims.toml`` 27 s and ``signoff run signoff/sar8.toml`` 3206 s, of which the spec check took 1288 s and the faults check 1918 s. The run before this bench's reference and fifth conversion took 2664 s. The added time is ten runs of the conversion bench at about 245 s of one thread each instead of five at about 160 s: the reference and the fifth conversion in the spec check, and five runs in the MSB-driver fault's settling entry, which signoff runs although it can catch nothing while the clean block misses the row. The driver_settling bench gave back about 360 s of one thread with its 50 ps step limit. The largest single item is still the offset bench, 360 samples of about 7 s. Two ways to win its time were tried and left out: deciding in a running clock cost 20 to 50 % more a sample, and a start for the nodes that hang on leakage in reset moved offsets by up to 0.84 mV (37 of 80 figures at ff_hot), because the operating point in reset, with the SR latch near its mid-rail point, depends on the path that finds it.
