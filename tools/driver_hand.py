@@ -119,45 +119,15 @@ def switching_energy(netlist, vref=VDD, sampled=1.65):
     """Energy from VREF for the P side's switching of a code-128 conversion, ideal drivers on the extracted array.
 
     The plates are forced, the top plates keep their sampled charge, and every plate that sits on VREF after
-    a step takes from VREF the change of its charge.
+    a step takes from VREF the change of its charge (energy_hand's capacitance matrix).
     """
-    caps = capacitors(netlist)
-    plates = [f"B{side}{bit}" for side in "PN" for bit in range(7, -1, -1)]
-    tops = ["TOPP", "TOPN"]
-    ground = [net for a, b, _ in caps for net in (a, b) if net not in plates + tops]
+    from energy_hand import PLATES, TOPS, Array
 
-    def coupling(a, b):
-        return sum(value for x, y, value in caps if {x, y} == {a, b})
-
-    def to_ground(net):
-        return sum(value for x, y, value in caps if net in (x, y) and ({x, y} - {net}) <= set(ground))
-
-    nets = plates + tops
-    matrix = {(a, b): coupling(a, b) for a in nets for b in nets if a != b}
-    grounded = {net: to_ground(net) for net in nets}
-
-    def charge(net, volts):
-        return grounded[net] * volts[net] + sum(matrix[(net, other)] * (volts[net] - volts[other])
-                                                for other in nets if other != net)
-
-    def solve_tops(volts, held):
-        """Top-plate voltages that keep their charges, with the plates forced: a 2 x 2 linear system."""
-        a = [[grounded[t] + sum(matrix[(t, o)] for o in nets if o != t) if t == u else -matrix[(t, u)]
-              for u in tops] for t in tops]
-        b = [held[t] + sum(matrix[(t, p)] * volts[p] for p in plates) for t in tops]
-        det = a[0][0] * a[1][1] - a[0][1] * a[1][0]
-        return {tops[0]: (b[0] * a[1][1] - a[0][1] * b[1]) / det, tops[1]: (a[0][0] * b[1] - a[1][0] * b[0]) / det}
-
-    volts = {net: (vref if net.endswith("7") else 0.0) for net in plates}
-    volts.update({top: sampled for top in tops})
-    held = {top: charge(top, volts) for top in tops}
-    energy = 0.0
-    for bit in range(7, 0, -1):
-        before = {net: charge(net, volts) for net in plates}
-        volts[f"BP{bit}"] = 0.0 if bit == 7 else vref
-        volts.update(solve_tops(volts, held))
-        energy += sum(vref * (charge(net, volts) - before[net]) for net in plates if volts[net] == vref)
-    return energy
+    array = Array(netlist)
+    volts = {net: (vref if net.endswith("7") else 0.0) for net in PLATES}
+    volts.update({top: sampled for top in TOPS})
+    held = {top: array.charge(top, volts) for top in TOPS}
+    return sum(array.move(volts, {f"BP{bit}": 0.0 if bit == 7 else vref}, held, vref) for bit in range(7, 0, -1))
 
 
 def main(argv=None):

@@ -58,13 +58,13 @@ class Array:
         det = a[0][0] * a[1][1] - a[0][1] * a[1][0]
         return {TOPS[0]: (b[0] * a[1][1] - a[0][1] * b[1]) / det, TOPS[1]: (a[0][0] * b[1] - a[1][0] * b[0]) / det}
 
-    def move(self, volts, plates, held=None):
+    def move(self, volts, plates, held=None, vref=VREF):
         """Energy from VREF as the plates take new levels, the top plates floating (held charges) or forced."""
         before = {net: self.charge(net, volts) for net in PLATES}
         volts.update(plates)
         if held is not None:
             volts.update(self.float_tops(volts, held))
-        return sum(VREF * (self.charge(net, volts) - before[net]) for net in PLATES if volts[net] == VREF)
+        return sum(vref * (self.charge(net, volts) - before[net]) for net in PLATES if volts[net] == vref)
 
 
 def sampling_state():
