@@ -158,7 +158,7 @@ ff_hot     56.72   2       53.0, 56.7, 52.7, 55.4, 55.5  0.29, 26.06           8
 
 The row (at most 60 pJ) is missed at ff_cold by 2.0 pJ and stays on ``signoff/pending``. The plan's budget in the Converter section of the architecture sets 4 pJ for the bias and 16 pJ for eight decisions. The decisions take 15.3 to 17.8 pJ, about 2 pJ each, close to their budget. The bias takes 7.2 to 13.5 pJ, because EN = SMPB holds it on for the whole 250 ns conversion phase while the conversion ends after about 190 ns. At ff_cold the bias's 13.5 pJ alone is more than the 2.0 pJ of the miss.
 
-Period 2, code 125 after code 8, is the largest at every corner. ``tools/energy_hand.py`` gives the VREF energy of every period of every code after every other code from the extracted ``cdac8``'s capacitances: the plates reset while the top plates float, the switches then force the top plates to the input, and the conversion switches the plates back one by one against the floating top plates. Code 125 takes the most after any code, 30.99 pJ after code 8, and the earlier four codes' periods at most 30.66 pJ. ``python3 tools/energy_hand.py build/extracted/cdac8.spice --extra-ff 72.6`` (the top plates' 1532.0 fF by AC less the array's 1459.4 fF, to ground) gives for the bench's periods:
+Period 2, code 125 after code 8, is the largest at every corner. ``tools/energy_hand.py`` gives the VREF energy of every period of every code after every other code from the extracted ``cdac8``'s capacitances: the plates reset while the top plates float, the switches then force the top plates to the input, and the conversion switches the plates back one by one against the floating top plates. Code 125 takes the most after any code, 30.99 pJ after code 8, and the earlier four codes' periods at most 30.66 pJ. ``python3 tools/energy_hand.py build/extracted/cdac8.spice --extra-ff 72.6`` (the top plates' 1532.0 fF by AC less the array's 1459.4 fF, to ground) gives for the bench's periods, beside the bench's figures at tt from the five-corner ``signoff sim`` run above:
 
 ======  ========  ====  ==================================  ==================================
 Period  Previous  Code  VREF sampling, hand / bench at tt   VREF conversion, hand / bench at tt
