@@ -48,31 +48,31 @@ Vinn vinn 0 pwl(0 {vdd / 2} 42n {vdd / 2} 43n {(vdd - vd1) / 2} {42n + period} {
 + {43n + 4 * period} {(vdd - vd5) / 2})
 .ic v(topp)={vdd / 2} v(topn)={vdd / 2}
 * With the trapezoidal rule, first decisions on inputs of a few mV came out either way; with Gear,
-* 0.3 mV either side decided right. Steps of up to 0.5 ns let some runs stop on "Timestep too small"
-* (reltol 3e-4 only moved the stop), so steps are held to 0.2 ns. On the extracted block KLU takes about a
-* third of Sparse 1.3's time, with the same codes and alpha and the top-plate difference at every strobe
-* within 0.03 mV of Sparse's (doc/sar8.rst, Cost). On the schematic netlist KLU stopped on "Timestep too
-* small" at 90 ns, so the tests run the schematic with Sparse.
-.option method=gear klu
+* 0.3 mV either side decided right. ngspice's default charge tolerance, 1e-14 C, is more than most nodes of
+* the comparator hold, so in regeneration only the step limit held the step, and runs with a 1 ns limit
+* (4 of 6 at ff_cold) and once one with 0.4 ns stopped on "Timestep too small" in a decision. At 1e-15 C the
+* truncation error of those nodes sets the step, and no run stopped with a 5 ns limit (doc/sar8.rst, Cost).
+* On the extracted block KLU takes about a third of Sparse 1.3's time, with the same codes and alpha and the
+* top-plate difference at every strobe within 0.03 mV of Sparse's. On the schematic netlist KLU stopped on
+* "Timestep too small" at VINN's branch, so the tests run the schematic with Sparse.
+.option method=gear klu chgtol=1e-15
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n $&stop 0 0.2n
+tran 1n $&stop 0 5n
 let vd = v(vinp) - v(vinn)
 wrdata conversion.txt v(vdd) v(vref) v(smp) v(clk) v(valid) v(outp) v(outn) v(store)
 + v(dp7) v(dp6) v(dp5) v(dp4) v(dp3) v(dp2) v(dp1) v(dp0) v(dn7) v(dn6) v(dn5) v(dn4) v(dn3) v(dn2) v(dn1) v(dn0)
 + v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) vd v(topp) v(topn) i(vdd) i(vref)
 * The reference: every bit pattern held for 60 ns before its strobe, in periods of 900 ns with SMP
 * high for 250 ns. Bit 7's settling error, which is only the sampled difference, is then 0.002 LSB_q;
-* with SMP high for 100 ns it was 0.007. Its steps are held to 0.4 ns, which gave every strobe within
-* 0.0003 LSB_q of 0.2 ns steps in two thirds of the time; with 1 ns steps three of five corners
-* stopped on "Timestep too small" at a decision after a long window (doc/sar8.rst, Cost).
+* with SMP high for 100 ns it was 0.007.
 alterparam window=60
 alterparam sampling=250n
 alterparam period=900n
 reset
-tran 1n $&stop 0 0.4n
+tran 1n $&stop 0 5n
 let vd = v(vinp) - v(vinn)
 wrdata reference.txt v(vdd) v(vref) v(smp) v(clk) v(valid) v(outp) v(outn) v(store)
 + v(dp7) v(dp6) v(dp5) v(dp4) v(dp3) v(dp2) v(dp1) v(dp0) v(dn7) v(dn6) v(dn5) v(dn4) v(dn3) v(dn2) v(dn1) v(dn0)

@@ -233,3 +233,8 @@ These cases came with the measurement of the settling and energy rows on the ext
      - no figure
      - The reference's steps are held to 0.4 ns, which ran through at all five corners on the clean block and under the MSB-driver fault, with every settling figure within 0.0003 LSB_q of a 0.2 ns reference.
      - The conversion bench at five corners in the sign-off run, and in its fault entry.
+   * - M7
+     - The CI run of commit 967c02f stopped on "Timestep too small" at ff_cold, 2.65 us into the 0.4 ns reference, in a decision, although the same deck had run through here. The time points move with the host and with the order of the extracted netlist's nodes, and ngspice's default charge tolerance of 1e-14 C is more than most of the comparator's nodes hold, so only the step limit held the step through a decision.
+     - no figure, CI fails
+     - A charge tolerance of 1e-15 C in the deck, so that the truncation error of those nodes sets the step, and 5 ns limits in both analyses. Figures moved by at most 0.002 LSB_q and 0.1 pJ.
+     - ``tools/conversion_steps.py`` on reference runs with VDD moved by a few nV (``doc/sar8.rst``, Cost); the conversion bench at five corners in every sign-off run and in its fault entry.

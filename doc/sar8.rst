@@ -104,13 +104,13 @@ Figure                                  Meaning
 
 Our own row ``conversion_codes`` in ``signoff/sar8.toml`` holds ``code_error`` at 1 code at all five corners. Every LSB_q figure is 0.85 x 2 x VREF / 256 of the run's own VREF, read at the first conversion, so the bench stays right at another supply.
 
-``signoff sim signoff/sar8.toml conversion`` on the extracted block of 2026-12-25, five corners at once:
+``signoff sim signoff/sar8.toml conversion`` on the extracted block of 2026-12-25, five corners on two cores, with the deck's charge tolerance at 1e-15 C and 5 ns step limits (Cost, below):
 
 =========  =======  ============================  ==========  ========  ================
 Corner     alpha    Codes (ideal)                 code_error  Window    Conversion
 =========  =======  ============================  ==========  ========  ================
-tt         0.9089   8, 125, 247, 127, 128 (same)  0           6.0 ns    187.9 ns
-ss_cold    0.9165   9, 125, 246, 127, 128 (same)  0           6.0 ns    187.5 ns
+tt         0.9086   8, 125, 247, 127, 128 (same)  0           6.0 ns    187.9 ns
+ss_cold    0.9162   9, 125, 246, 127, 128 (same)  0           6.0 ns    187.4 ns
 ss_hot     0.9161   9, 125, 246, 127, 128 (same)  0           6.0 ns    198.6 ns
 ff_cold    0.8999   7, 125, 248, 127, 128 (same)  0           6.0 ns    178.8 ns
 ff_hot     0.8998   7, 125, 248, 127, 128 (same)  0           6.0 ns    190.5 ns
@@ -126,11 +126,11 @@ The settling error of a strobe is TOPP - TOPN at that strobe in the fast run les
 =========  ========  =====  =====  =====  =====  =====  =====  =====  ======
 Corner     Row       Bit 7  Bit 6  Bit 5  Bit 4  Bit 3  Bit 2  Bit 1  Bit 0
 =========  ========  =====  =====  =====  =====  =====  =====  =====  ======
-tt         0.419     0.002  0.419  0.345  0.336  0.219  0.109  0.049  0.020
-ss_cold    0.326     0.001  0.326  0.255  0.253  0.199  0.095  0.041  0.014
-ss_hot     0.473     0.002  0.473  0.340  0.326  0.194  0.087  0.039  0.013
-ff_cold    0.391     0.002  0.391  0.341  0.333  0.253  0.120  0.050  0.016
-ff_hot     0.540     0.002  0.540  0.456  0.429  0.246  0.112  0.047  0.015
+tt         0.419     0.002  0.419  0.345  0.336  0.219  0.109  0.049  0.019
+ss_cold    0.325     0.001  0.325  0.256  0.253  0.199  0.096  0.041  0.014
+ss_hot     0.471     0.002  0.471  0.341  0.328  0.196  0.091  0.038  0.013
+ff_cold    0.391     0.002  0.391  0.339  0.332  0.253  0.120  0.050  0.016
+ff_hot     0.540     0.002  0.540  0.455  0.429  0.246  0.113  0.047  0.015
 =========  ========  =====  =====  =====  =====  =====  =====  =====  ======
 
 The row (at most 0.25 LSB_q) is missed at every corner, so it stays on ``signoff/pending``. Every code was right, because the error does not move decisions. At every corner, at each of the 35 strobes that follow a DAC step, the error lies on the side that makes the residue smaller. At tt it is about 2.8 % of the residue for residues up to 8 LSB_q (0.020 LSB_q at 0.63 LSB_q, 0.22 at 8.0), and 0.33 to 0.42 LSB_q for residues of 25 to 68 LSB_q. Bit 6 is the worst because its strobe follows the largest step. The bit-7 column, whose strobe follows no DAC step, shows that both analyses sampled the same difference. The error is not the drivers': the driver_settling row, on the drivers and the array alone, leaves at most 0.016 LSB_q, and the review probe of the block found the same relaxation with the comparator alone on two floating plates, with a time constant of about 12 ns after each reset while the comparator's TAIL node runs down through the input pair (``doc/design_review.rst``, M1). Making the block meet the row is the next piece of work.
@@ -149,23 +149,23 @@ The energy of a period is the integral of v(VDD) i(VDD) and v(VREF) i(VREF) from
 =========  ======  ======  ===========================  ====================  ======  =========  ====================
 Corner     Row     Period  Periods 1 to 5               VDD sampling, conv.   Bias    Decisions  VREF sampling, conv.
 =========  ======  ======  ===========================  ====================  ======  =========  ====================
-tt         57.30   2       53.9, 57.3, 53.1, 56.5, 56.4  0.31, 25.46           9.20    16.26      12.87, 18.66
-ss_cold    59.39   2       55.0, 59.4, 54.9, 58.1, 58.1  0.33, 26.36           10.64   15.72      13.58, 19.11
-ss_hot     55.50   2       51.6, 55.5, 51.2, 54.2, 54.4  0.28, 22.51           7.18    15.33      13.57, 19.14
-ff_cold    62.00   2       58.1, 62.0, 57.9, 60.7, 60.7  0.33, 31.31           13.47   17.84      12.19, 18.18
-ff_hot     56.72   2       53.0, 56.7, 52.7, 55.4, 55.5  0.29, 26.06           8.49    17.58      12.17, 18.20
+tt         57.22   2       53.5, 57.2, 53.0, 56.4, 56.3  0.31, 25.39           9.15    16.24      12.88, 18.65
+ss_cold    59.29   2       54.9, 59.3, 54.9, 58.0, 58.0  0.33, 26.30           10.63   15.68      13.58, 19.08
+ss_hot     55.39   2       51.5, 55.4, 51.1, 54.1, 54.2  0.28, 22.46           7.15    15.31      13.56, 19.09
+ff_cold    61.97   2       57.7, 62.0, 57.8, 60.6, 60.7  0.33, 31.23           13.43   17.79      12.21, 18.20
+ff_hot     56.65   2       52.9, 56.6, 52.6, 55.3, 55.5  0.29, 25.98           8.43    17.55      12.18, 18.20
 =========  ======  ======  ===========================  ====================  ======  =========  ====================
 
-The row (at most 60 pJ) is missed at ff_cold by 2.0 pJ and stays on ``signoff/pending``. The plan's budget in the Converter section of the architecture sets 4 pJ for the bias and 16 pJ for eight decisions. The decisions take 15.3 to 17.8 pJ, about 2 pJ each, close to their budget. The bias takes 7.2 to 13.5 pJ, because EN = SMPB holds it on for the whole 250 ns conversion phase while the conversion ends after about 190 ns. At ff_cold the bias's 13.5 pJ alone is more than the 2.0 pJ of the miss.
+The row (at most 60 pJ) is missed at ff_cold by 2.0 pJ and stays on ``signoff/pending``. The plan's budget in the Converter section of the architecture sets 4 pJ for the bias and 16 pJ for eight decisions. The decisions take 15.3 to 17.8 pJ, about 2 pJ each, close to their budget. The bias takes 7.2 to 13.4 pJ, because EN = SMPB holds it on for the whole 250 ns conversion phase while the conversion ends after about 190 ns. At ff_cold the bias's 13.4 pJ alone is more than the 2.0 pJ of the miss.
 
 Period 2, code 125 after code 8, is the largest at every corner. ``tools/energy_hand.py`` gives the VREF energy of every period of every code after every other code from the extracted ``cdac8``'s capacitances: the plates reset while the top plates float, the switches then force the top plates to the input, and the conversion switches the plates back one by one against the floating top plates. Code 125 takes the most after any code, 30.99 pJ after code 8, and the earlier four codes' periods at most 30.66 pJ. ``python3 tools/energy_hand.py build/extracted/cdac8.spice --extra-ff 72.6`` (the top plates' 1532.0 fF by AC less the array's 1459.4 fF, to ground) gives for the bench's periods, beside the bench's figures at tt from the five-corner ``signoff sim`` run above:
 
 ======  ========  ====  ==================================  ==================================
 Period  Previous  Code  VREF sampling, hand / bench at tt   VREF conversion, hand / bench at tt
 ======  ========  ====  ==================================  ==================================
-2       8         125   12.71 / 12.87 pJ                    18.27 / 18.66 pJ
-4       247       127   12.43 / 12.61 pJ                    18.14 / 18.52 pJ
-5       127       128   12.56 / 12.65 pJ                    18.10 / 18.50 pJ
+2       8         125   12.71 / 12.88 pJ                    18.27 / 18.65 pJ
+4       247       127   12.43 / 12.60 pJ                    18.14 / 18.51 pJ
+5       127       128   12.56 / 12.65 pJ                    18.10 / 18.49 pJ
 ======  ========  ====  ==================================  ==================================
 
 The first period, from the power-up state and the .ic before it, is not modelled. ``tests/test_conversion_hand.py`` runs one conversion and its reference on the extracted block at tt and holds:
@@ -177,10 +177,21 @@ The first period, from the power-up state and the .ic before it, is not modelled
 Cost
 ----
 
-A run of the conversion bench is 5.04 us of the extracted block for the conversions, at a 0.2 ns step limit, and 4.54 us for the reference, at 0.4 ns, both with Gear integration and KLU. The sign-off runs the bench ten times: five corners in the spec check and five in the MSB-driver fault's settling entry. In the five-corner ``signoff sim`` above, with the reference still at 0.2 ns (five runs at once on an eight-core machine, with other simulations on the remaining cores), a run took 311 to 346 s, 155 to 163 s of it the conversions, about 33 s a simulated microsecond, and the rest the reference. The same decks with the reference at 0.4 ns, one run a core on the same machine, took 96 to 100 s for the reference against 144 to 148 s for the conversions, and every settling figure at tt, ss_hot, ff_cold and ff_hot came within 0.0003 LSB_q of the 0.2 ns reference's.
+A run of the conversion bench is 5.04 us of the extracted block for the conversions and 4.54 us for the reference, both with Gear integration, KLU, a charge tolerance of 1e-15 C and a 5 ns step limit. The sign-off runs the bench ten times: five corners in the spec check and five in the MSB-driver fault's settling entry. In the five-corner ``signoff sim`` above (two runs at a time on two cores, other simulations on the remaining cores) a run took 223 to 246 s of one thread.
 
-The conversions keep the 0.2 ns limit. Without it, or with the trapezoidal rule, some runs of the earlier deck stopped on "Timestep too small" or decided first inputs of a few mV the wrong way. On 2026-12-25 at tt, the four-conversion deck with a 0.5 ns limit stopped on "Timestep too small" at 2.897 us, while 1 ns and 5 ns limits finished in a third of the time with every strobe within 0.05 mV of the 0.2 ns run. A reference with a 1 ns limit stopped the same way at tt, ss_cold and ff_cold, each at a decision after a long window, and one with 0.4 ns ran through at all five corners, also on the block under the MSB-driver fault.
+ngspice's default charge tolerance (chgtol) is 1e-14 C, more than most of the comparator's nodes hold, so its truncation-error control did not see them and only the step limit held the step through a decision. The earlier deck had 0.2 ns for the conversions and 0.4 ns for the reference, and the CI run of commit 967c02f stopped on "Timestep too small" at ff_cold, 2.65 us into the reference, in the last decision of its third conversion. The same deck had run through on our machine, because small floating-point differences between hosts move the time points. ``tools/conversion_steps.py`` runs the reference alone with VDD moved by a few nV from run to run. On the extracted block of the sign-off run of commit b8e961e it gave:
 
-On the extracted block KLU takes about a third of Sparse 1.3's time with the same codes and alpha and the top-plate difference at every strobe within 0.025 mV (four runs of the earlier tt deck side by side, 2026-12-25: Sparse 486 s, KLU 166 s). The same deck on the schematic netlist stopped on "Timestep too small" at 90 ns with KLU, so the tests, which run the schematic, use Sparse; the sign-off runs only the extracted block, and ``tests/test_conversion_hand.py`` runs the extracted block with the deck's own KLU.
+========================  ==========================================  ===================
+Deck                      Corners                                     Runs that stopped
+========================  ==========================================  ===================
+chgtol 1e-14, 1 ns limit  ff_cold, six VDD offsets                    4 of 6
+chgtol 1e-14, 1 ns limit  tt, ss_cold, ss_hot, ff_hot                 2 of 4
+chgtol 1e-16, 1 ns limit  ff_cold, six VDD offsets                    0 of 6
+chgtol 1e-15, 5 ns limit  ff_cold, ff_hot, tt, five VDD offsets each  0 of 15
+========================  ==========================================  ===================
+
+Before the script was written, the same reference decks ran with other options on the same extraction. With the 1 ns limit at ff_cold, itl4 at 100, trtol at 3, maxord 2 and Sparse 1.3 in place of KLU each stopped at the same time point as the plain deck, and gmin at 1e-15 within 0.03 ns of it. Runs with reltol at 5e-4 (1 of 6 stopped), gmin at 1e-11 (3 of 6), abstol at 1e-13 (2 of 3 corners) or rshunt at 1e15 Ω (1 of 3 corners) still stopped. The whole deck at chgtol 1e-15 with 5 ns limits ran through at all five corners, and at ff_cold and tt with VDD moved, eight runs in all, before the ``signoff sim`` above. Against the earlier deck's run with 0.2 ns limits every settling figure came within 0.002 LSB_q, every period's energy within 0.1 pJ and alpha within 0.0004, and every code was the same. The run's time fell by only about 5 %: the 750 ns sampling phases take a tenth of the steps they took, but the decisions take more, each with more Newton iterations.
+
+Without a step limit, or with the trapezoidal rule, some runs of the first deck decided inputs of a few mV the wrong way, so the deck keeps Gear integration. On the extracted block KLU takes about a third of Sparse 1.3's time with the same codes and alpha and the top-plate difference at every strobe within 0.025 mV (four runs of the earlier tt deck side by side, 2026-12-25: Sparse 486 s, KLU 166 s). On the schematic netlist KLU stopped on "Timestep too small" at VINN's branch, at 90 ns with the default charge tolerance and at 0.2 to 3.9 us with 1e-15 C, so the tests, which run the schematic, use Sparse with the default tolerance and a 0.1 ns limit; the sign-off runs only the extracted block, and ``tests/test_conversion_hand.py`` runs the extracted block with the deck's own options.
 
 The clean-clone CI run of commit b8e961e (2026-12-25, ``taskset -c 0,1``, nothing else on those cores) took 3904 s, 304 s over the hour that CI must hold: ``make`` 16 s, ``make test`` 637 s (632 tests), the typed commands 15 s, ``signoff run signoff/prims.toml`` 27 s and ``signoff run signoff/sar8.toml`` 3206 s, of which the spec check took 1288 s and the faults check 1918 s. The run before this bench's reference and fifth conversion took 2664 s. The added time is ten runs of the conversion bench at about 245 s of one thread each instead of five at about 160 s: the reference and the fifth conversion in the spec check, and five runs in the MSB-driver fault's settling entry, which signoff runs although it can catch nothing while the clean block misses the row. The driver_settling bench gave back about 360 s of one thread with its 50 ps step limit. The largest single item is still the offset bench, 360 samples of about 7 s. Two ways to win its time were tried and left out: deciding in a running clock cost 20 to 50 % more a sample, and a start for the nodes that hang on leakage in reset moved offsets by up to 0.84 mV (37 of 80 figures at ff_hot), because the operating point in reset, with the SR latch near its mid-rail point, depends on the path that finds it.

@@ -167,10 +167,10 @@ def test_symmetry_refuses_a_missing_netlist(tmp_path):
         judged(tmp_path / "none.spice")
 
 
-def test_extracted_pairs_agree():
+def test_extracted_pairs_agree(tmp_path):
     """Magic's extraction of the built cell (make gds): every mirror pair within its limit."""
-    result = subprocess.run(["signoff", "extract", "signoff/sar8.toml", "comparator"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["signoff", "extract", "signoff/sar8.toml", "comparator", "--to", str(tmp_path), "--out",
+                             str(tmp_path / "logs")], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    rows = judged(os.path.join(ROOT, "build", "extracted", "comparator.spice"))
+    rows = judged(str(tmp_path / "comparator.spice"))
     assert [(a, b) for a, b, difference, limit in rows if difference > limit] == [], rows

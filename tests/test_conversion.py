@@ -36,12 +36,13 @@ def deck_text(conversions=5, reference=True, solver="sparse"):
     analysis, or with Sparse 1.3 in place of KLU."""
     text = open(DECK).read()
     if solver == "sparse":
-        # The deck's KLU solver is for the extracted block (run at all five corners). On this schematic netlist it
-        # stopped on "Timestep too small" 90 ns into the run at tt (2026-12-25), so the copy uses Sparse 1.3. With
-        # Sparse and 0.2 ns steps, both analyses stopped the same way where SMP falls for the fifth conversion
-        # (at VINN's branch), and with 0.1 ns steps they ran through, so the schematic copy takes 0.1 ns.
-        assert text.count(".option method=gear klu\n") == 1
-        text = text.replace(".option method=gear klu\n", ".option method=gear\n")
+        # The deck's KLU solver and charge tolerance are for the extracted block (run at all five corners). On this
+        # schematic netlist KLU stopped on "Timestep too small" 90 ns into the run at tt (2026-12-25), and with the
+        # 1e-15 C charge tolerance as well at 0.2 to 3.9 us, each time at VINN's branch. With Sparse and 0.2 ns steps
+        # both analyses stopped the same way where SMP falls for the fifth conversion, and with 0.1 ns steps they
+        # ran through, so the schematic copy takes Sparse, ngspice's charge tolerance and 0.1 ns.
+        assert text.count(".option method=gear klu chgtol=1e-15\n") == 1
+        text = text.replace(".option method=gear klu chgtol=1e-15\n", ".option method=gear\n")
         assert len(re.findall(r"(?m)^tran 1n \$&stop 0 \S+$", text)) == 2
         text = re.sub(r"(?m)^tran 1n \$&stop 0 \S+$", "tran 1n $&stop 0 0.1n", text)
     assert text.count(" conversions=5\n") == 1

@@ -25,7 +25,8 @@ def extracted(tmp_path_factory):
     """Magic's extraction of the built block, its array and its comparator, as the benches see them in sign-off."""
     folder = tmp_path_factory.mktemp("extracted")
     result = subprocess.run(["signoff", "extract", "signoff/sar8.toml", "sar8", "cdac8", "comparator", "--to",
-                             str(folder)], cwd=ROOT, capture_output=True, text=True, timeout=900)
+                             str(folder), "--out", str(folder / "logs")], cwd=ROOT, capture_output=True, text=True,
+                            timeout=900)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
 

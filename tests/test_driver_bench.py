@@ -23,8 +23,8 @@ MEASURED = re.compile(r"^(\w+) +=  (\S+)$", re.M)
 def cdac(tmp_path_factory):
     """Magic's extraction of the built cdac8, as the bench sees it in sign-off."""
     folder = tmp_path_factory.mktemp("extracted")
-    result = subprocess.run(["signoff", "extract", "signoff/sar8.toml", "cdac8", "--to", str(folder)], cwd=ROOT,
-                            capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["signoff", "extract", "signoff/sar8.toml", "cdac8", "--to", str(folder), "--out",
+                             str(folder / "logs")], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder / "cdac8.spice"
 

@@ -18,14 +18,15 @@ def weights(lacis, *args):
 
 
 @pytest.fixture(scope="module")
-def extracted():
+def extracted(tmp_path_factory):
     """cdac8 as signoff extracts it from the layout that make built."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH; the extracted array cannot be made")
-    run = subprocess.run(["signoff", "extract", "signoff/sar8.toml", "cdac8"], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600)
+    folder = tmp_path_factory.mktemp("extracted")
+    run = subprocess.run(["signoff", "extract", "signoff/sar8.toml", "cdac8", "--to", str(folder), "--out",
+                          str(folder / "logs")], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
-    return os.path.join(ROOT, "build", "extracted", "cdac8.spice")
+    return str(folder / "cdac8.spice")
 
 
 # own side minus other side

@@ -27,7 +27,7 @@ make        # installs lacis and its Python packages where they are missing, the
 make test   # our own checks on every cell, then the tests
 ```
 
-`make` installs with `python3 -m pip install -e ".[test]"` only when the interpreter lacks lacis (this copy of it) or one of its packages, so a second `make` needs no network. Set `PYTHON=` to use another interpreter, such as a virtual environment's. `.ci/run` does it from a clean clone, as CI does, with the same two commands, then runs `signoff run` whole on both configurations.
+`make` installs with `python3 -m pip install -e ".[test]"` only when the interpreter lacks lacis (this copy of it) or one of its packages, so a second `make` needs no network. Set `PYTHON=` to use another interpreter, such as a virtual environment's. `.ci/run` does it from a clean clone, as CI does, with the same two commands, and runs `make test` beside `signoff run` whole on both configurations, printing the tests' log after sign-off.
 
 | Target | Does |
 |---|---|
