@@ -190,7 +190,7 @@ chgtol 1e-16, 1 ns limit  ff_cold, six VDD offsets                    0 of 6
 chgtol 1e-15, 5 ns limit  ff_cold, ff_hot, tt, five VDD offsets each  0 of 15
 ========================  ==========================================  ===================
 
-Before the script was written, the same reference decks ran with other options on the same extraction. With the 1 ns limit at ff_cold, itl4 at 100, trtol at 3, maxord 2 and Sparse 1.3 in place of KLU each stopped at the same time point as the plain deck, and gmin at 1e-15 within 0.03 ns of it. Runs with reltol at 5e-4 (1 of 6 stopped), gmin at 1e-11 (3 of 6), abstol at 1e-13 (2 of 3 corners) or rshunt at 1e15 Ω (1 of 3 corners) still stopped. The whole deck at chgtol 1e-15 with 5 ns limits ran through at all five corners, and at ff_cold and tt with VDD moved, eight runs in all, before the ``signoff sim`` above. Against the earlier deck's run with 0.2 ns limits every settling figure came within 0.002 LSB_q, every period's energy within 0.1 pJ and alpha within 0.0004, and every code was the same. The run's time fell by only about 5 %: the 750 ns sampling phases take a tenth of the steps they took, but the decisions take more, each with more Newton iterations.
+Before the script was written, the same reference decks ran with other options on the same extraction. With the 1 ns limit at ff_cold, itl4 at 100, trtol at 3, maxord 2 and Sparse 1.3 in place of KLU each stopped at the same time point as the plain deck, and gmin at 1e-15 within 0.03 ns of it. Runs with reltol at 5e-4 (1 of 6 stopped), gmin at 1e-11 (3 of 6), abstol at 1e-13 (2 of 3 corners) or rshunt at 1e15 Ω (1 of 3 corners) still stopped. The extraction of the later ``signoff sim`` run names the block's nodes differently, and on it the plain deck with the 1 ns limit at ff_cold also stopped in 4 of 6 runs, at other time points (0.72 to 2.19 us). Whether a run stops depends on where its time points fall, which the host and the node order both move. The whole deck at chgtol 1e-15 with 5 ns limits ran through at all five corners, and at ff_cold and tt with VDD moved, eight runs in all, before the ``signoff sim`` above. Against the earlier deck's run with 0.2 ns limits every settling figure came within 0.002 LSB_q, every period's energy within 0.1 pJ and alpha within 0.0004, and every code was the same. The run's time fell by only about 5 %: the 750 ns sampling phases take a tenth of the steps they took, but the decisions take more, each with more Newton iterations.
 
 Without a step limit, or with the trapezoidal rule, some runs of the first deck decided inputs of a few mV the wrong way, so the deck keeps Gear integration. On the extracted block KLU takes about a third of Sparse 1.3's time with the same codes and alpha and the top-plate difference at every strobe within 0.025 mV (four runs of the earlier tt deck side by side, 2026-12-25: Sparse 486 s, KLU 166 s). On the schematic netlist KLU stopped on "Timestep too small" at VINN's branch, at 90 ns with the default charge tolerance and at 0.2 to 3.9 us with 1e-15 C, so the tests, which run the schematic, use Sparse with the default tolerance and a 0.1 ns limit; the sign-off runs only the extracted block, and ``tests/test_conversion_hand.py`` runs the extracted block with the deck's own options.
 
