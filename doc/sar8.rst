@@ -194,4 +194,4 @@ Before the script was written, the same reference decks ran with other options o
 
 Without a step limit, or with the trapezoidal rule, some runs of the first deck decided inputs of a few mV the wrong way, so the deck keeps Gear integration. On the extracted block KLU takes about a third of Sparse 1.3's time with the same codes and alpha and the top-plate difference at every strobe within 0.025 mV (four runs of the earlier tt deck side by side, 2026-12-25: Sparse 486 s, KLU 166 s). On the schematic netlist KLU stopped on "Timestep too small" at VINN's branch, at 90 ns with the default charge tolerance and at 0.2 to 3.9 us with 1e-15 C, so the tests, which run the schematic, use Sparse with the default tolerance and a 0.1 ns limit; the sign-off runs only the extracted block, and ``tests/test_conversion_hand.py`` runs the extracted block with the deck's own options.
 
-The clean-clone CI run of commit b8e961e (2026-12-25, ``taskset -c 0,1``, nothing else on those cores) took 3904 s, 304 s over the hour that CI must hold: ``make`` 16 s, ``make test`` 637 s (632 tests), the typed commands 15 s, ``signoff run signoff/prims.toml`` 27 s and ``signoff run signoff/sar8.toml`` 3206 s, of which the spec check took 1288 s and the faults check 1918 s. The run before this bench's reference and fifth conversion took 2664 s. The added time is ten runs of the conversion bench at about 245 s of one thread each instead of five at about 160 s: the reference and the fifth conversion in the spec check, and five runs in the MSB-driver fault's settling entry, which signoff runs although it can catch nothing while the clean block misses the row. The driver_settling bench gave back about 360 s of one thread with its 50 ps step limit. The largest single item is still the offset bench, 360 samples of about 7 s. Two ways to win its time were tried and left out: deciding in a running clock cost 20 to 50 % more a sample, and a start for the nodes that hang on leakage in reset moved offsets by up to 0.84 mV (37 of 80 figures at ff_hot), because the operating point in reset, with the SR latch near its mid-rail point, depends on the path that finds it.
+The clean-clone CI run of commit d712756 (2026-12-26, ``taskset -c 0,1``, nothing else running on the machine) passed in 3349 s, 251 s inside the hour that CI must hold: ``make`` 10 s, the typed commands 19 s, ``signoff run signoff/prims.toml`` 31 s and ``signoff run signoff/sar8.toml`` 3294 s, of which the spec check took 1693 s and the faults check 1600 s, with ``make test`` (643 tests) running beside the sign-off for 1186 s. Two changes of CI's order gave the time back. The tests share the two cores with the sign-off, where before they ran alone for 637 s, and the sign-off's spec check grew by only 405 s with them. The MSB-driver fault's settling entry comes first among the fault entries, so that its five long conversion runs start first and the short offset and weights runs fill both cores at the end, where before the last conversion run ran alone. The same deck's run of commit 8c2c7aa, which had the tests beside the sign-off but the old order of the fault entries, and other simulations on the remaining six cores during its spec check, passed in 4180 s. Before these changes, the clean-clone CI run of commit b8e961e (2026-12-25, ``taskset -c 0,1``, nothing else on those cores) took 3904 s, 304 s over the hour: ``make`` 16 s, ``make test`` 637 s (632 tests), the typed commands 15 s, ``signoff run signoff/prims.toml`` 27 s and ``signoff run signoff/sar8.toml`` 3206 s, of which the spec check took 1288 s and the faults check 1918 s. The run before this bench's reference and fifth conversion took 2664 s. The added time is ten runs of the conversion bench at about 245 s of one thread each instead of five at about 160 s: the reference and the fifth conversion in the spec check, and five runs in the MSB-driver fault's settling entry, which signoff runs although it can catch nothing while the clean block misses the row. The driver_settling bench gave back about 360 s of one thread with its 50 ps step limit. The largest single item is still the offset bench, 360 samples of about 7 s. Two ways to win its time were tried and left out: deciding in a running clock cost 20 to 50 % more a sample (a later form with the search in an XSPICE register, one transient a common mode, took 91.8 s for ten samples at tt on one core against 78.7 s for this bench, 2026-12-26), and a start for the nodes that hang on leakage in reset moved offsets by up to 0.84 mV (37 of 80 figures at ff_hot), because the operating point in reset, with the SR latch near its mid-rail point, depends on the path that finds it.

@@ -137,7 +137,7 @@ Magic's extraction of `cdac8` (`signoff extract signoff/sar8.toml cdac8`, 324 cm
 | the same, engine alone in one process | 0.008 | 0.007 to 0.010 |
 | one weights-bench sample | 0.611 | 0.582 to 0.762 |
 
-The targets are under 1 s for `lacis lin` at 12 bits and under 5 s a sample for the weights bench. At the median, the 120 runs of the dnl and inl rows (40 mismatch seeds at each of three corners) take 1.2 minutes of one thread, against a budget of 10 minutes. ngspice's part of a sample is about 0.2 s, and most of the rest is the start of Python twice, which varies with the load on the machine (a run a few minutes earlier gave medians of 0.270 s and 0.735 s). As for the compiler, this is a benchmark and not a test. Before the comparator, the whole `signoff run signoff/sar8.toml` took 52 s of wall time in CI on the 8-core development machine, 16 s of it the weights bench and 35 s the two fault runs. With the comparator's benches and faults it took 1544 s in the clean-clone CI run of 2026-12-25 pinned to two cores, and the whole CI run 1736 s, against a budget of 60 minutes. doc/comparator.rst gives the split. With the driver, the block and its conversion bench it took 1998 s, and the whole CI run 2595 s, in the clean-clone CI run of 2026-12-25 pinned to two cores. With the settling reference, the fifth conversion and the MSB-driver fault's entry against the settling row it took 3206 s (spec check 1288 s, faults check 1918 s), and the whole CI run 3904 s, in the clean-clone CI run of commit b8e961e on 2026-12-25 pinned to two cores: 304 s over the hour that CI must hold. doc/sar8.rst (Cost) gives the split.
+The targets are under 1 s for `lacis lin` at 12 bits and under 5 s a sample for the weights bench. At the median, the 120 runs of the dnl and inl rows (40 mismatch seeds at each of three corners) take 1.2 minutes of one thread, against a budget of 10 minutes. ngspice's part of a sample is about 0.2 s, and most of the rest is the start of Python twice, which varies with the load on the machine (a run a few minutes earlier gave medians of 0.270 s and 0.735 s). As for the compiler, this is a benchmark and not a test. Before the comparator, the whole `signoff run signoff/sar8.toml` took 52 s of wall time in CI on the 8-core development machine, 16 s of it the weights bench and 35 s the two fault runs. With the comparator's benches and faults it took 1544 s in the clean-clone CI run of 2026-12-25 pinned to two cores, and the whole CI run 1736 s, against a budget of 60 minutes. doc/comparator.rst gives the split. With the driver, the block and its conversion bench it took 1998 s, and the whole CI run 2595 s, in the clean-clone CI run of 2026-12-25 pinned to two cores. With the settling reference, the fifth conversion and the MSB-driver fault's entry against the settling row it took 3206 s (spec check 1288 s, faults check 1918 s), and the whole CI run 3904 s, in the clean-clone CI run of commit b8e961e on 2026-12-25 pinned to two cores, 304 s over the hour. With `make test` beside the sign-off and the settling fault entry first, the clean-clone CI run of commit d712756 on 2026-12-26 pinned to two cores took 3349 s (sar8 sign-off 3294 s, tests 1186 s beside it), 251 s inside the hour. doc/sar8.rst (Cost) gives the split.
 
 ## Other builds
 
