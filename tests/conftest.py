@@ -8,6 +8,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
+def extract(folder, *cells, timeout=600):
+    """signoff's extraction of built cells into folder, its logs in folder/logs, so that it never empties
+    build/signoff/sar8 while a sign-off runs; the folder."""
+    result = subprocess.run(["signoff", "extract", "signoff/sar8.toml", *cells, "--to", str(folder), "--out",
+                             str(folder / "logs")], cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
 def run_lacis(*args, cwd):
     env = dict(os.environ, PYTHONPATH=ROOT)
     return subprocess.run([sys.executable, "-m", "lacis", *args], cwd=cwd, env=env,

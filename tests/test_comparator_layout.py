@@ -2,12 +2,11 @@
 
 import collections
 import os
-import subprocess
 
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, one_line_error
+from conftest import extract, one_line_error
 from lacis import kit
 from lacis.cells import comparator
 from lacis.devices import MODELS
@@ -169,8 +168,5 @@ def test_symmetry_refuses_a_missing_netlist(tmp_path):
 
 def test_extracted_pairs_agree(tmp_path):
     """Magic's extraction of the built cell (make gds): every mirror pair within its limit."""
-    result = subprocess.run(["signoff", "extract", "signoff/sar8.toml", "comparator", "--to", str(tmp_path), "--out",
-                             str(tmp_path / "logs")], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    rows = judged(str(tmp_path / "comparator.spice"))
+    rows = judged(str(extract(tmp_path, "comparator", timeout=300) / "comparator.spice"))
     assert [(a, b) for a, b, difference, limit in rows if difference > limit] == [], rows

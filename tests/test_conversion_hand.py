@@ -3,12 +3,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, run_deck
+from conftest import ROOT, extract, run_deck
 from test_conversion import FIGURE, edges, simulate
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
@@ -23,12 +22,7 @@ TOPPLATE = os.path.join(ROOT, "benches", "topplate.sp")
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     """Magic's extraction of the built block, its array and its comparator, as the benches see them in sign-off."""
-    folder = tmp_path_factory.mktemp("extracted")
-    result = subprocess.run(["signoff", "extract", "signoff/sar8.toml", "sar8", "cdac8", "comparator", "--to",
-                             str(folder), "--out", str(folder / "logs")], cwd=ROOT, capture_output=True, text=True,
-                            timeout=900)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
+    return extract(tmp_path_factory.mktemp("extracted"), "sar8", "cdac8", "comparator", timeout=900)
 
 
 @pytest.fixture(scope="module")

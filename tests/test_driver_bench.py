@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import ROOT, patched_copy, run_deck
+from conftest import ROOT, extract, patched_copy, run_deck
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import driver_hand  # noqa: E402
@@ -22,11 +22,7 @@ MEASURED = re.compile(r"^(\w+) +=  (\S+)$", re.M)
 @pytest.fixture(scope="module")
 def cdac(tmp_path_factory):
     """Magic's extraction of the built cdac8, as the bench sees it in sign-off."""
-    folder = tmp_path_factory.mktemp("extracted")
-    result = subprocess.run(["signoff", "extract", "signoff/sar8.toml", "cdac8", "--to", str(folder), "--out",
-                             str(folder / "logs")], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder / "cdac8.spice"
+    return extract(tmp_path_factory.mktemp("extracted"), "cdac8") / "cdac8.spice"
 
 
 def bench(folder, driver, cdac, corner="tt", deck=DECK):

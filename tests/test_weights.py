@@ -1,11 +1,10 @@
 import json
 import os
 import shutil
-import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT, one_line_error
+from conftest import CASES, extract, one_line_error
 
 CROSS = os.path.join(CASES, "weights_cross.spice")
 
@@ -22,11 +21,7 @@ def extracted(tmp_path_factory):
     """cdac8 as signoff extracts it from the layout that make built."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH; the extracted array cannot be made")
-    folder = tmp_path_factory.mktemp("extracted")
-    run = subprocess.run(["signoff", "extract", "signoff/sar8.toml", "cdac8", "--to", str(folder), "--out",
-                          str(folder / "logs")], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return str(folder / "cdac8.spice")
+    return str(extract(tmp_path_factory.mktemp("extracted"), "cdac8") / "cdac8.spice")
 
 
 # own side minus other side
